@@ -1,0 +1,42 @@
+eld: excess loop delay from the CLK pin to the main DAC's differential current at 50 %
+.include ../spice/dac.spice
+.include ../spice/quantizer.spice
+
+* bias, reference and the stages of the path as in the modulator
+xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+xiref vdd 0 vref ib3 odac oeldn osink oladn iret ieldp iladp iref
+xclk vdd 0 clk clkb clkd clkgen
+xq vdd 0 clkb yp yn vcm iladp oladn d1 d2 d3 d4 d5 d6 d7 quantizer
+xrt vdd 0 clkd d1 d2 d3 d4 d5 d6 d7 t1 t2 t3 t4 t5 t6 t7 retime
+xdac vdd 0 t1 t2 t3 t4 t5 t6 t7 vgp vgn odac iret main_dac
+xeld vdd 0 t1 t2 t3 t4 t5 t6 t7 yp yn oeldn ieldp eld_dac
+
+* the op-amps' and the second integrator's bias inputs, as NMOS diodes
+xmb1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb3 osink osink 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+vsupply vdd 0 {vdd}
+vreference vref_source 0 0.5
+rreference vref_source vref 1k
+
+* virtual grounds held at VCM - 0.2 V; the ammeters read the DAC's output currents
+bground vg_drive 0 v=v(vcm)-0.2
+vmeterp vg_drive vgp 0
+vmetern vg_drive vgn 0
+
+* quantizer input toggles between y = +0.5 and -0.5 mid-cycle, 4 kOhm per side like the summer
+bnodep yp_drive 0 v=v(vcm)+0.05*v(toggle)
+bnoden yn_drive 0 v=v(vcm)-0.05*v(toggle)
+vtoggle toggle 0 pulse(-1 1 26n 1n 1n 49n 100n)
+rnodep yp_drive yp 4.05k
+rnoden yn_drive yn 4.05k
+
+* 20 MHz clock with 0.2 ns edges through 50 ohm
+vclock clk_source 0 pulse(0 {vdd} 1u 0.2n 0.2n 24.8n 50n)
+rclock clk_source clk 50
+
+.tran 0.1n 1.56u
+.meas tran delay trig v(clk) val={vdd/2} td=1.49u rise=1 targ par('(i(vmeterp)-i(vmetern))*1e6') val=0 td=1.49u cross=1
+.meas tran eld_ns param='delay*1e9'
+.end

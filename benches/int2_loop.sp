@@ -1,0 +1,119 @@
+int2 loop gain: Tian probe at the op-amp inputs, current injection into the CMFB loop
+.include ../spice/integrator.spice
+
+* supply, bias and reference current
+vdd vdd 0 {vdd}
+xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+vref vref_source 0 0.5
+rref vref_source vref 1k
+xiref vdd 0 vref ib3 odac oeldn osink oladn iret ieldp iladp iref
+
+* consumers of the bias and reference outputs
+xd_ib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xd_ib4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xd_odac odac odac 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xd_oeldn oeldn oeldn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xd_oladn oladn oladn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xd_iret iret iret vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xd_ieldp ieldp ieldp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xd_iladp iladp iladp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+
+* first integrator's outputs, its virtual grounds and the summing node
+vx1 x1 0 {vdd/2}
+rx1p x1 inp 100
+rx1n x1 inn 100
+vsum sum 0 {vdd/2}
+vvg1 vg1 0 {vdd/2-0.2}
+vreset reset_source 0 0
+rreset reset_source rst 1k
+
+x1 vdd 0 rst inp inn vgp vgn aip ain outp outn vcm ib2 osink int2_core
+
+* summing network (the summer cell, its other inputs at VCM) and the resonator strings back to the first integrator
+xsum sum sum sum sum outp outn sum ysp ysn 0 summer
+xrgp1 outn rgp_1 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgp2 rgp_1 rgp_2 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgp3 rgp_2 rgp_3 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgp4 rgp_3 rgp_4 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgp5 rgp_4 rgp_5 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgp6 rgp_5 rgp_6 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgp7 rgp_6 rgp_7 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgp8 rgp_7 rgp_8 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgp9 rgp_8 rgp_9 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgp10 rgp_9 vg1 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgn1 outp rgn_1 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgn2 rgn_1 rgn_2 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgn3 rgn_2 rgn_3 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgn4 rgn_3 rgn_4 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgn5 rgn_4 rgn_5 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgn6 rgn_5 rgn_6 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgn7 rgn_6 rgn_7 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgn8 rgn_7 rgn_8 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgn9 rgn_8 rgn_9 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+xrgn10 rgn_9 vg1 0 sky130_fd_pr__res_high_po W=0.35 L=197.24 mult=1 m=1
+
+* differential probe at the op-amp inputs, common-mode injection inside the op-amp
+vprobep aip vgp dc 0 ac 0.5
+vproben ain vgn dc 0 ac -0.5
+iprobep 0 aip dc 0 ac 0
+iproben 0 ain dc 0 ac 0
+icms 0 x1.xota.cms dc 0 ac 0
+icmc 0 x1.xota.cmc dc 0 ac 0
+
+.control
+op
+let out_cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+print out_cm_error_mv
+
+* differential loop, Tian's voltage run then current run
+ac dec 40 10 2g
+let tv = -(v(vgp) - v(vgn))/(v(aip) - v(ain))
+let opamp = (v(outp) - v(outn))/(v(aip) - v(ain))
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 0.5
+alter @iproben[acmag] = -0.5
+ac dec 40 10 2g
+let iy = i(vprobep) - i(vproben)
+let ti = iy/(1 - iy)
+let tdm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdm_db = db(tdm)
+let tdm_deg = 180/pi*cph(tdm)
+let opamp_db = db(ac1.opamp)
+meas ac dm_unity_hz when tdm_db=0 fall=last
+meas ac dm_unity_phase_deg find tdm_deg when tdm_db=0 fall=last
+meas ac dc_gain_db find opamp_db at=100
+let gbw_mhz = dm_unity_hz/1e6
+let pm_deg = 180 + dm_unity_phase_deg
+* the phase starts near +90 degrees, so a crossing above 0 degrees means a
+* loop that is not minimum phase, which this margin cannot judge
+if pm_deg > 180
+  echo "differential loop gain is not minimum phase at its crossover"
+  let pm_deg = 0
+end
+print gbw_mhz pm_deg dc_gain_db
+
+* common-mode loop of the op-amp: the CMFB pair is nearly unilateral, so the
+* product of the two node-to-node transfers is its loop gain
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @icms[acmag] = 1u
+ac dec 40 10 2g
+let forward = v(x1.xota.cmc)/v(x1.xota.cms)
+alter @icms[acmag] = 0
+alter @icmc[acmag] = 1u
+ac dec 40 10 2g
+let tcm = -ac3.forward*v(x1.xota.cms)/v(x1.xota.cmc)
+let tcm_db = db(tcm)
+let tcm_deg = 180/pi*cph(tcm)
+meas ac cm_unity_hz when tcm_db=0 fall=last
+meas ac cm_unity_phase_deg find tcm_deg when tcm_db=0 fall=last
+let cm_gbw_mhz = cm_unity_hz/1e6
+let cm_pm_deg = 180 + cm_unity_phase_deg
+if cm_pm_deg > 180
+  echo "common-mode loop gain is not minimum phase at its crossover"
+  let cm_pm_deg = 0
+end
+print cm_gbw_mhz cm_pm_deg
+.endc
+.end

@@ -1,0 +1,41 @@
+* Modulator testbench harness: supply ramp, input driver, reference, clock, reset and loads
+.include ../spice/dsm.spice
+
+.param vin_fs=0 tone_fs=0 tone_hz=195.3125k
+.param t_clock=6.75u t_release=7u
+
+xdut vdd 0 inp inn vcm vref clk rst t1 t2 t3 t4 t5 t6 t7 dsm
+
+* supply ramps in 200 ns through 0.5 ohm
+vsupply vdd_source 0 pwl(0 0 200n {vdd})
+rsupply vdd_source vdd 0.5
+
+* input driver follows VCM, 100 ohm per side; u = vin_fs + tone_fs sin(2 pi f t), 1 V full scale
+binp inp_drive 0 v=v(vcm) + 0.5*({vin_fs} + {tone_fs}*sin(2*pi*{tone_hz}*time))
+binn inn_drive 0 v=v(vcm) - 0.5*({vin_fs} + {tone_fs}*sin(2*pi*{tone_hz}*time))
+rinp inp_drive inp 100
+rinn inn_drive inn 100
+
+* 0.5 V reference through 1 kOhm
+vreference vref_source 0 0.5
+rreference vref_source vref 1k
+
+* 20 MHz clock with 0.2 ns edges through 50 ohm; rising edges at t_clock + 0.1 ns + k 50 ns.
+* It starts once the DAC's bias nodes have charged (about 6 us after the supply ramp).
+vclock clk_source 0 pulse(0 {vdd} {t_clock} 0.2n 0.2n 24.8n 50n)
+rclock clk_source clk 50
+
+* reset held from power-up, released at t_release
+vreset rst_source 0 pwl(0 0 200n {vdd} {t_release} {vdd} {t_release + 1n} 0)
+rreset rst_source rst 1k
+
+* the ones counter's inputs
+xload1 t1 0 0 vdd vdd tl1 sky130_fd_sc_hd__inv_1
+xload2 t2 0 0 vdd vdd tl2 sky130_fd_sc_hd__inv_1
+xload3 t3 0 0 vdd vdd tl3 sky130_fd_sc_hd__inv_1
+xload4 t4 0 0 vdd vdd tl4 sky130_fd_sc_hd__inv_1
+xload5 t5 0 0 vdd vdd tl5 sky130_fd_sc_hd__inv_1
+xload6 t6 0 0 vdd vdd tl6 sky130_fd_sc_hd__inv_1
+xload7 t7 0 0 vdd vdd tl7 sky130_fd_sc_hd__inv_1
+
+.option method=gear klu

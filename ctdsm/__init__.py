@@ -1,0 +1,1 @@
+"""Continuous-time delta-sigma loop design by S-figure selection."""

@@ -1,0 +1,54 @@
+"""Time-domain run of a loop at its sampling instants, exact between samples."""
+
+import numpy as np
+from scipy.linalg import expm
+
+from .loop import _held_input, state_space
+
+LEVELS = 7  # 3 bits: v in {+-1/7, +-3/7, +-5/7, +-1}
+
+
+def quantize(y, offsets=None):
+    """3-bit mid-rise quantizer of full scale 1, thresholds at 0, +-2/7, +-4/7, +-6/7.
+
+    offsets, when given, are the seven thresholds' errors (thermometer order, lowest first)."""
+    thresholds = np.arange(-3, 4) * 2.0 / LEVELS
+    if offsets is not None:
+        thresholds = thresholds + np.asarray(offsets)
+    ones = int(np.sum(y > thresholds))
+    return (2 * ones - LEVELS) / LEVELS, ones
+
+
+def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=None, weights=None):
+    """Simulate cycles samples with u(t) = dc + amplitude sin(2 pi frequency t + phase), t in Ts.
+
+    weights, when given, are the seven main-DAC units' relative currents (mean 1).
+    Returns (v, y, x, ones): the output, quantizer input, state at each sample and the count of ones.
+    """
+    a, bu, bv, cx = state_space(loop)
+    size = a.shape[0]
+    phi = expm(a)
+    late = _held_input(a, bv, loop.tau, 1.0)
+    early = expm(a * (1.0 - loop.tau)) @ _held_input(a, bv, 0.0, loop.tau)
+    held_u = _held_input(a, bu, 0.0, 1.0)
+    omega = 2.0 * np.pi * frequency
+    tone = np.zeros(size, dtype=complex)
+    if amplitude:
+        tone = np.linalg.solve(1j * omega * np.eye(size) - a, (np.exp(1j * omega) * np.eye(size) - phi) @ bu)
+    units = np.ones(LEVELS) if weights is None else np.asarray(weights, dtype=float)
+
+    state = np.zeros(size)
+    previous_dac, previous_direct = 0.0, 0.0
+    v, y, x, ones = (np.zeros(cycles) for _ in range(4))
+    x = np.zeros((cycles, size))
+    for n in range(cycles):
+        u = dc + amplitude * np.sin(omega * n + phase)
+        y[n] = cx @ state - loop.d * previous_direct + loop.b * u
+        v[n], ones[n] = quantize(y[n], offsets)
+        count = int(ones[n])
+        dac = (np.sum(units[:count]) - np.sum(units[count:])) / LEVELS
+        x[n] = state
+        drive = dc * held_u + (amplitude * np.imag(np.exp(1j * (omega * n + phase)) * tone) if amplitude else 0.0)
+        state = phi @ state + late * dac + early * previous_dac + drive
+        previous_dac, previous_direct = dac, v[n]
+    return v, y, x, ones
