@@ -144,11 +144,11 @@ echo "switch_rail_mv = $&switch_rail"
 echo "iret_node_mv = $&iret_node"
 echo "iref_node_mv = $&iref_node"
 
-* ELD DAC, common-mode current into the summing node and the shift it gives across 4 kOhm
+* ELD DAC, common-mode current into the summing node and the shift it gives across the 2.43 kOhm node
 let eld_p = -i(vyp)*1e6
 let eld_n = -i(vyn)*1e6
 let eld_cm = (eld_p + eld_n)/2
-let eld_cm_shift = -eld_cm*4
+let eld_cm_shift = -eld_cm*2.43
 echo "eld_net_sink_p_ua = $&eld_p"
 echo "eld_net_sink_n_ua = $&eld_n"
 echo "eld_cm_sink_ua = $&eld_cm"

@@ -60,10 +60,10 @@ vn outn 0 {vdd/2-0.2}
 rinp vcm outp 20k
 rinn vcm outn 20k
 
-* ELD DAC into 4 kOhm per side, seven comparator inputs of 20 fF and 30 fF of wiring
+* ELD DAC into 2.43 kOhm per side, seven comparator inputs of 20 fF and 30 fF of wiring
 xeld vdd 0 t1 t2 t3 t4 t5 t6 t7 yp yn ibn ibp eld_dac
-rsump vcm yp 4k
-rsumn vcm yn 4k
+rsump vcm yp 2.43k
+rsumn vcm yn 2.43k
 cloadp yp 0 170f
 cloadn yn 0 170f
 
@@ -74,10 +74,10 @@ save i(vp) i(vn) v(yp) v(yn) v(xmain.xswitch.gp1) v(xmain.xswitch.gn1) v(xmain.u
 tran 20p $&stop
 linearize i(vp) i(vn) v(yp) v(yn) v(xmain.xswitch.gp1) v(xmain.xswitch.gn1) v(xmain.u1)
 
-* differential and common-mode sink currents, the ELD one read across its 4 kOhm
+* differential and common-mode sink currents, the ELD one read across its 2.43 kOhm
 let idiff = i(vn) - i(vp)
 let icm = -(i(vp) + i(vn))/2
-let ield = (v(yn) - v(yp))/4k
+let ield = (v(yn) - v(yp))/2.43k
 let vcm_sum = (v(yp) + v(yn))/2
 
 * Unit 1 toggles at edges 2, 3, 4 and 8. The higher of its two switch gates shows the

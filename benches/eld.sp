@@ -25,12 +25,12 @@ bground vg_drive 0 v=v(vcm)-0.2
 vmeterp vg_drive vgp 0
 vmetern vg_drive vgn 0
 
-* quantizer input toggles between y = +0.5 and -0.5 mid-cycle, 4 kOhm per side like the summer
+* quantizer input toggles between y = +0.5 and -0.5 mid-cycle, 2.43 kOhm per side like the summer
 bnodep yp_drive 0 v=v(vcm)+0.05*v(toggle)
 bnoden yn_drive 0 v=v(vcm)-0.05*v(toggle)
 vtoggle toggle 0 pulse(-1 1 26n 1n 1n 49n 100n)
-rnodep yp_drive yp 4.05k
-rnoden yn_drive yn 4.05k
+rnodep yp_drive yp 2.43k
+rnoden yn_drive yn 2.43k
 
 * 20 MHz clock with 0.2 ns edges through 50 ohm
 vclock clk_source 0 pulse(0 {vdd} 1u 0.2n 0.2n 24.8n 50n)

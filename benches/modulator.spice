@@ -38,4 +38,6 @@ xload5 t5 0 0 vdd vdd tl5 sky130_fd_sc_hd__inv_1
 xload6 t6 0 0 vdd vdd tl6 sky130_fd_sc_hd__inv_1
 xload7 t7 0 0 vdd vdd tl7 sky130_fd_sc_hd__inv_1
 
-.option method=gear klu
+* trtol=3: with the default of 7 the solver stepped over the delayed clock's edge and the
+* retime flops stored codes that their inputs never had
+.option method=gear klu trtol=3

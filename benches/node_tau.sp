@@ -39,12 +39,24 @@ iacn1 yna 0 dc 0 ac 0.5
 iacp2 0 ypb dc 0 ac 0.5
 iacn2 ynb 0 dc 0 ac 0.5
 
-.ac dec 40 1meg 10g
-.meas ac za find vdb(ypa,yna) at=1meg
-.meas ac zb find vdb(ypb,ynb) at=1meg
-.meas ac fa when vdb(ypa,yna)='za-3' fall=1
-.meas ac fb when vdb(ypb,ynb)='zb-3' fall=1
-.meas ac tau_reset_ns param='1e9/(2*pi*fa)'
-.meas ac tau_eval_ns param='1e9/(2*pi*fb)'
-.meas ac node_tau_ns param='max(tau_reset_ns, tau_eval_ns)'
+.control
+ac dec 40 1meg 10g
+let za = vdb(ypa,yna)
+let zb = vdb(ypb,ynb)
+let za3 = za[0] - 3
+let zb3 = zb[0] - 3
+meas ac fa when za=$&za3 fall=1
+meas ac fb when zb=$&zb3 fall=1
+let tau_reset_ns = 1e9/(2*pi*fa)
+let tau_eval_ns = 1e9/(2*pi*fb)
+let node_tau_ns = tau_reset_ns
+if tau_eval_ns > node_tau_ns
+  let node_tau_ns = tau_eval_ns
+end
+let node_ohm = 10^(za[0]/20)
+echo "node_ohm = $&node_ohm"
+echo "tau_reset_ns = $&tau_reset_ns"
+echo "tau_eval_ns = $&tau_eval_ns"
+echo "node_tau_ns = $&node_tau_ns"
+.endc
 .end

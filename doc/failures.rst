@@ -77,3 +77,11 @@ Whole loop
   node (24 pF), so the DAC is biased only 5 to 6 us after the supply ramp. Fix: the testbenches
   start the clock at 6.75 us and release RST at 7 us, and the datasheet asks for RST to be held
   for 7 us after power-up.
+* **Rare all-ones codes in the loop runs** (a code of 7 with the quantizer input near zero,
+  then a full-scale kick). The comparators had decided right; ngspice had taken a 1 ns step
+  across the delayed clock's edge and the retime flops settled into a state that their inputs
+  never had. A run with a 0.2 ns step limit or with trtol = 1 or 3 showed none in the same
+  window. Fix: the loop testbenches run with trtol = 3, which doubles their CPU time.
+* **Summing node time constant of 1.12 ns** with a 4.05 kOhm node (ELD units of 0.4 I_u). The
+  seven comparators, with their kickback dummies, load each side with about 200 fF. Fix: ELD
+  units of 2/3 I_u and a 2.43 kOhm node, 0.64 ns.
