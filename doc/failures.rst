@@ -81,7 +81,12 @@ Whole loop
   then a full-scale kick). The comparators had decided right; ngspice had taken a 1 ns step
   across the delayed clock's edge and the retime flops settled into a state that their inputs
   never had. A run with a 0.2 ns step limit or with trtol = 1 or 3 showed none in the same
-  window. Fix: the loop testbenches run with trtol = 3, which doubles their CPU time.
+  window. Fix: the loop testbenches run with trtol = 3, which doubles their CPU time. This is
+  not enough: the 30 offset samples still show isolated codes of 7 in an idle 3/4 pattern.
+  The step control is blind to the flops' internal charges, which are below ngspice's default
+  chgtol of 1e-14 C. With chgtol = 1e-16 the same window ran clean at about three times the
+  CPU time of the default; the loop benches do not use it yet, so the loop rows carry these
+  events.
 * **Summing node time constant of 1.12 ns** with a 4.05 kOhm node (ELD units of 0.4 I_u). The
   seven comparators, with their kickback dummies, load each side with about 200 fF. Fix: ELD
   units of 2/3 I_u and a 2.43 kOhm node, 0.64 ns.
