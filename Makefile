@@ -1,12 +1,16 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-CONFIGS := signoff/dsm.toml
+CONFIGS := signoff/dsm.toml signoff/dac_array.toml
 PYTHON := python3
+# more runs than cores, so that the nine 200-cycle dc runs start together instead of one waiting for a slot
+SIGNOFF_JOBS := 12
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlists coefficients sizes pytest signoff test run clean
+.PHONY: all netlists coefficients sizes convergence crossings offset-check pytest signoff test run layout picture clean
 
 all: netlists
 
@@ -24,11 +28,23 @@ coefficients:
 sizes:
 	$(PYTHON) -m ctdsm.sizing design/coefficients.toml
 
-pytest:
+# solver settings of the loop benches against a tight reference (about an hour on 8 cores)
+convergence: netlists
+	$(PYTHON) -m ctdsm.convergence --workers 8
+
+# each block's shortest benches at the crossings of the supply, temperature and process ranges
+crossings: netlists
+	$(PYTHON) -m ctdsm.crossings
+
+# known offsets planted at the first integrator and at the quantizer, read back by the readout
+offset-check: netlists
+	$(PYTHON) -m ctdsm.offset_check
+
+pytest: layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+signoff: netlists layout
+	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # the whole test set: unit tests, then sign-off of every configuration, then what is still open
 test: pytest signoff
@@ -36,9 +52,19 @@ test: pytest signoff
 	@cat signoff/pending
 
 # the modulator at typical with a -6 dBFS tone, and its output spectrum
-run: netlists
+run: netlists layout
 	signoff sim signoff/dsm.toml tone --corner tt
 	$(PYTHON) -m ctdsm.plot build/signoff/dsm.sim.tone/spec doc/tone_tt.png
+
+# the main DAC's unit array, drawn by script
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/dac_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl </dev/null
+	@test -s build/layout/dac_array.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/dac_array.gds doc/dac_array.png
 
 clean:
 	rm -rf build

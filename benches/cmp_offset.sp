@@ -1,9 +1,6 @@
-Comparator offset from a slow ramp across its threshold
+Comparator offset at the summing node, by bisection on a DC input
 
-.param mc_mm_switch=1
-.param tclk=50n tfirst=10n cycles=50 span=50m
-.param tstart={tfirst+tclk/2}
-.param tturn={tstart+cycles*tclk}
+.param tclk=50n tfirst=3n
 
 * supplies and common mode
 vdd vdd 0 {vdd}
@@ -15,10 +12,11 @@ vclk clk_src 0 pulse(0 {vdd} {tfirst} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_src clk 50
 xclk vdd 0 clk clkb clkd clkgen
 
-* input ramps up by span over the given cycles, then back down
-vramp ramp 0 pwl(0 {-span/2} {tstart} {-span/2} {tturn} {span/2} {tturn+cycles*tclk} {-span/2})
-einp inp_src vcm ramp 0 0.5
-einn inn_src vcm ramp 0 -0.5
+* differential input around VDD/2, 4 kOhm per side like the summing node; the control block sets
+* its two halves
+vmid mid 0 {vdd/2}
+vhalfp inp_src mid 0
+vhalfn mid inn_src 0
 rinp inp_src inp 4k
 rinn inn_src inn 4k
 
@@ -29,37 +27,59 @@ rrefn vcm refn 2k
 xdut vdd 0 clkb inp inn refp refn q qb cmp
 xretime vdd 0 clkd q 0 0 0 0 0 0 t1 t2 t3 t4 t5 t6 t7 retime
 
-* deck parameters read back by the control block
-vtclk par_tclk 0 {tclk}
-vtfirst par_tfirst 0 {tfirst}
-vtturn par_tturn 0 {tturn}
-vstep par_step 0 {span/cycles}
+* a 50 ps step limit; 0.5 ns reads a 12 mV offset 0.7 mV larger
+.tran 50p 15n
 
-.tran 50p {tturn+cycles*tclk}
-
+* Each step alters the input sources and runs again. The circuit is not reloaded, so the sample keeps
+* its mismatch draw; alterparam would need a reset, which reloads the models for about 6 s a step.
 .control
+save q vdd
+
+* decision at the first clock edge, read at the last point, 12 ns after it
+define decision(q, supply) q[length(q) - 1] gt 0.5*supply[length(supply) - 1]
+
+* the decisions at both ends of the range must differ, or the offset lies outside it
+set low = -64m
+set high = 64m
+
+let half = $low/2
+alter vhalfp dc = $&half
+alter vhalfn dc = $&half
 run
-let half = 0.5*v(vdd)[0]
-let tclk = v(par_tclk)[0]
-let tfirst = v(par_tfirst)[0]
-let tturn = v(par_tturn)[0]
-let step = v(par_step)[0]
-let tlook = tfirst + 1.5*tclk
+let low_decision = decision(v(q), v(vdd))
+set low_decision = $&low_decision
+destroy all
 
-* first decision above the threshold on the way up, and below it on the way down
-meas tran tup when v(q)=$&half rise=1 td=$&tlook
-meas tran tdown when v(q)=$&half fall=1 td=$&tturn
-let nup = floor((tup - tfirst)/tclk) + 1
-let ndown = floor((tdown - tfirst)/tclk) + 1
-meas tran edgeup when v(clkb)=$&half rise=$&nup
-meas tran edgedown when v(clkb)=$&half rise=$&ndown
-meas tran vup find v(inp_src,inn_src) at=$&edgeup
-meas tran vdown find v(inp_src,inn_src) at=$&edgedown
+let half = $high/2
+alter vhalfp dc = $&half
+alter vhalfn dc = $&half
+run
+let high_decision = decision(v(q), v(vdd))
+set high_decision = $&high_decision
+destroy all
 
-* the threshold lies half a step below the first sample that flipped
-let offset_mv = 500*(vup + vdown)
-let hysteresis_mv = 1000*(vup - vdown - step)
-echo "offset_mv = $&offset_mv"
-echo "hysteresis_mv = $&hysteresis_mv"
+* 12 halvings leave 31 uV
+if $low_decision = $high_decision
+  echo "error: the same decision from -64 to +64 mV"
+else
+  repeat 12
+    let middle = ($low + $high)/2
+    set middle = $&middle
+    let half = middle/2
+    alter vhalfp dc = $&half
+    alter vhalfn dc = $&half
+    run
+    let middle_decision = decision(v(q), v(vdd))
+    if middle_decision = $high_decision
+      set high = $middle
+    else
+      set low = $middle
+    end
+    destroy all
+  end
+  * the input at which the decision changes, so a comparator with offset_mv decides on y - offset_mv
+  let offset_mv = 500*($low + $high)
+  echo "offset_mv = $&offset_mv"
+end
 .endc
 .end

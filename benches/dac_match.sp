@@ -1,37 +1,27 @@
-DAC unit matching: one unit against the mean of the seven, at the virtual-ground voltage
+DAC unit matching: one unit against the mean of the seven, drains at their operating voltage
 
 .param mc_mm_switch=1
 
+* reference current from the supply through a bench source of 100 MOhm output resistance,
+* so that the array is the bench's only block
 vdd vdd 0 {vdd}
-
-* reference and return currents from bench sources with 100 MOhm output resistance
-iref 0 iref 7.143u
+iref vdd iref 7.143u
 rref iref 0 100meg
-iret iret 0 7.143u
-rret iret 0 100meg
-
-* code 4
-vhi hi 0 {vdd}
-rt1 hi t1 1k
-rt2 hi t2 1k
-rt3 hi t3 1k
-rt4 hi t4 1k
-rt5 0 t5 1k
-rt6 0 t6 1k
-rt7 0 t7 1k
 
 xarray 0 iref u1 u2 u3 u4 u5 u6 u7 dac_array
-vu1 u1 s1 0
-vu2 u2 s2 0
-vu3 u3 s3 0
-vu4 u4 s4 0
-vu5 u5 s5 0
-vu6 u6 s6 0
-vu7 u7 s7 0
-xswitch vdd 0 t1 t2 t3 t4 t5 t6 t7 s1 s2 s3 s4 s5 s6 s7 outp outn iret dac_switch
 
-vp outp 0 {vdd/2-0.2}
-vn outn 0 {vdd/2-0.2}
+* The switch-rail replica holds the unit drains at 0.39 to 0.44 V over the corners (dac_switch
+* at code 4). A bench source holds them at 0.43 V here, through an ammeter for each unit, so
+* that the array is measured alone. Every unit's current moves by 0.12 to 0.19 % per 50 mV of
+* drain voltage alike, which the unit-against-mean figure takes out.
+vdrain drain 0 0.43
+vu1 drain u1 0
+vu2 drain u2 0
+vu3 drain u3 0
+vu4 drain u4 0
+vu5 drain u5 0
+vu6 drain u6 0
+vu7 drain u7 0
 
 .control
 op

@@ -1,12 +1,14 @@
-dc: closed loop at a DC input, mean code over 200 cycles after 20
+dc: closed loop at a DC input, 200 cycles measured after 5 settling ones
 .include modulator.spice
-.param vin_fs=0
+.include solver.spice
+.param vin_fs=0 cycles=200
 
-* 20 settling cycles after the release at 7 us, then 200 measured ones from 8 us
-.tran 0.5n 18.02u 0 1n
+.tran {print_step} {t_stop} 0 {max_step}
 .control
-save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+set wr_vecnames
+set wr_singlescale
+save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(rst) v(xdut.clkb) v(xdut.clkd) v(xdut.yp) v(xdut.yn)
 run
-wrdata codes.txt v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+wrdata codes.txt v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(rst) v(xdut.clkb) v(xdut.clkd) v(xdut.yp) v(xdut.yn)
 .endc
 .end

@@ -1,4 +1,4 @@
-operating point of both integrators with their DC loads, and the tail margins of the input pairs
+operating point of the integrators and the ladder with their DC loads, and the margins of their current sources
 .include ../spice/integrator.spice
 
 * supply, bias and reference current
@@ -11,10 +11,11 @@ xiref vdd 0 vref ib3 odac oeldn osink oladn iret ieldp iladp iref
 * consumers of the bias and reference outputs
 xd_ib4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xd_oeldn oeldn oeldn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xd_oladn oladn oladn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xd_iret iret iret vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 xd_ieldp ieldp ieldp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xd_iladp iladp iladp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+
+* the quantizer's ladder on ILADP and OLADN, as the quantizer connects it
+xladder vdd 0 vcm iladp oladn r0 rp1 rp2 rp3 rn1 rn2 rn3 ladder
 
 * input driver at VCM, summing node at VDD/2
 vdrive drive 0 {vdd/2}
@@ -50,5 +51,18 @@ let tail_margin_int2_mv = 1000*(abs(@m.xint2.xcore.xota.xmt.msky130_fd_pr__pfet_
 let cmfb_tail_margin_int1_mv = 1000*(abs(@m.xint1.xcore.xota.xmc0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint1.xcore.xota.xmc0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let cmfb_tail_margin_int2_mv = 1000*(abs(@m.xint2.xcore.xota.xmc0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint2.xcore.xota.xmc0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print tail_margin_int1_mv tail_margin_int2_mv cmfb_tail_margin_int1_mv cmfb_tail_margin_int2_mv
+
+* V_DS - V_DSAT of the iref cascodes that draw from the ladder's top and feed its bottom
+let ladder_top_margin_mv = 1000*(abs(@m.xiref.xmn3c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xiref.xmn3c.msky130_fd_pr__nfet_01v8[vdsat]))
+let ladder_bottom_margin_mv = 1000*(abs(@m.xiref.xmp4c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xiref.xmp4c.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let ladder_cascode_margin_mv = ladder_top_margin_mv
+if ladder_bottom_margin_mv lt ladder_top_margin_mv
+  let ladder_cascode_margin_mv = ladder_bottom_margin_mv
+end
+
+* R0 is strapped to VCM, so a difference between the top and bottom currents shows as the string's
+* midpoint moving off VCM, by 1.5 steps times the difference
+let ladder_centre_mv = 1000*((v(rp3) + v(rn3))/2 - v(vcm))
+print ladder_top_margin_mv ladder_bottom_margin_mv ladder_cascode_margin_mv ladder_centre_mv
 .endc
 .end

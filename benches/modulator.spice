@@ -2,7 +2,10 @@
 .include ../spice/dsm.spice
 
 .param vin_fs=0 tone_fs=0 tone_hz=195.3125k
-.param t_clock=6.75u t_release=7u
+.param t_clock=1.75u t_release=2u
+* measured window: settle cycles after the release, then cycles, then two spare ones
+.param settle=5 cycles=200
+.param t_stop={t_release + (settle + cycles + 2)*50n}
 
 xdut vdd 0 inp inn vcm vref clk rst t1 t2 t3 t4 t5 t6 t7 dsm
 
@@ -20,8 +23,7 @@ rinn inn_drive inn 100
 vreference vref_source 0 0.5
 rreference vref_source vref 1k
 
-* 20 MHz clock with 0.2 ns edges through 50 ohm; rising edges at t_clock + 0.1 ns + k 50 ns.
-* It starts once the DAC's bias nodes have charged (about 6 us after the supply ramp).
+* 20 MHz clock with 0.2 ns edges through 50 ohm; rising edges at t_clock + 0.1 ns + k 50 ns
 vclock clk_source 0 pulse(0 {vdd} {t_clock} 0.2n 0.2n 24.8n 50n)
 rclock clk_source clk 50
 
@@ -37,7 +39,3 @@ xload4 t4 0 0 vdd vdd tl4 sky130_fd_sc_hd__inv_1
 xload5 t5 0 0 vdd vdd tl5 sky130_fd_sc_hd__inv_1
 xload6 t6 0 0 vdd vdd tl6 sky130_fd_sc_hd__inv_1
 xload7 t7 0 0 vdd vdd tl7 sky130_fd_sc_hd__inv_1
-
-* trtol=3: with the default of 7 the solver stepped over the delayed clock's edge and the
-* retime flops stored codes that their inputs never had
-.option method=gear klu trtol=3

@@ -1,11 +1,14 @@
-offset: closed loop at zero input with mismatch, 60 cycles after 10, read with the state correction
+offset: closed loop at zero input with mismatch, 16 cycles measured after 3, read with the state correction
 .include modulator.spice
-.param mc_mm_switch=1
+.include solver.spice
+.param mc_mm_switch=1 cycles=16 settle=3
 
-.tran 0.5n 10.52u 0 1n
+.tran {print_step} {t_stop} 0 {max_step}
 .control
-save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xdut.x1p) v(xdut.x1n)
+set wr_vecnames
+set wr_singlescale
+save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(rst) v(xdut.clkb) v(xdut.clkd) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(inp) v(inn)
 run
-wrdata codes.txt v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xdut.x1p) v(xdut.x1n)
+wrdata codes.txt v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(rst) v(xdut.clkb) v(xdut.clkd) v(xdut.yp) v(xdut.yn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(inp) v(inn)
 .endc
 .end

@@ -1,13 +1,16 @@
-"""Reads the modulator's output code and states from a transistor-level run.
+"""Reads the modulator's output code, its decisions and its offset from a transistor-level run.
 
-A run writes its waveforms with ngspice's wrdata: for each saved vector a column pair of
-time and value. The thermometer bits are read once a cycle, half a period after the
-clock's rising edge, where the retimed code is settled.
+A loop bench writes its waveforms with ngspice's wrdata under wr_vecnames and wr_singlescale:
+a header of vector names, then a time column and one column a vector. The measured window
+opens --settle cycles after RST falls, at a rising edge of the comparators' clock (CLKB), and
+each cycle runs from one such edge to the next. The retimed code of a cycle is read halfway
+through it, well after the delayed clock (CLKD) has loaded the flip-flops.
 """
 
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,42 +19,147 @@ from . import coefficients, sizing
 from .sizing import ALPHA
 
 LEVELS = 7
+THRESHOLDS = np.arange(-3, 4) * 2.0 / LEVELS     # quantizer thresholds in units of y
+BITS = tuple(f"t{k}" for k in range(1, LEVELS + 1))
+ALLOWANCE_S = 2e-9                                 # a retimed bit may move this long after CLKD rises
+DAC_LAG_S = 1e-9                                 # CLKD's edge to the DAC's switching, flop and driver
+
+# vectors that every loop bench saves, as ngspice names them
+VECTORS = {
+    "bits": BITS,
+    "reset": ("rst",),
+    "clock": ("xdut.clkb", "xdut.clkd"),
+    "node": ("xdut.yp", "xdut.yn"),
+    "states": ("xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n"),
+    "input": ("inp", "inn"),
+}
 
 
 class ReadoutError(ValueError):
     pass
 
 
-def read_wrdata(path, count):
-    """(time, values[count, samples]) from a wrdata file of count vectors."""
+def read_named(path):
+    """{name: column} from a wrdata file with one header line of vector names; time is 'time'."""
     path = Path(path)
     try:
-        table = np.loadtxt(path, ndmin=2)
+        with path.open() as stream:
+            header = stream.readline().split()
+            table = np.loadtxt(stream, ndmin=2)
     except (OSError, ValueError) as error:
         raise ReadoutError(f"{path}: {error}") from None
-    if table.shape[1] != 2 * count or table.shape[0] < 2:
-        raise ReadoutError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected {2 * count} columns")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0) or not np.all(np.isfinite(table)):
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
+    if not names or names[0] != "time" or table.shape[1] != len(names) or table.shape[0] < 2:
+        raise ReadoutError(f"{path}: header of {len(names)} names over {table.shape[1]} columns and {table.shape[0]} rows")
+    if np.any(np.diff(table[:, 0]) < 0) or not np.all(np.isfinite(table)):
         raise ReadoutError(f"{path}: time runs backwards or a value is not finite")
-    return time, table[:, 1::2].T
+    return {name.lower(): table[:, column] for column, name in enumerate(names)}
 
 
-def sample_times(first_edge, period, count, phase=0.5):
-    return first_edge + (np.arange(count) + phase) * period
+def require(record, *names):
+    missing = [name for name in names if name not in record]
+    if missing:
+        raise ReadoutError(f"the run did not save {', '.join(missing)}")
+    return [record[name] for name in names]
 
 
-def ones_count(time, bits, times, threshold):
-    """Number of thermometer bits above threshold at each of times."""
-    if times[0] < time[0] or times[-1] > time[-1]:
-        raise ReadoutError("the run does not cover every sampling instant")
-    levels = np.array([np.interp(times, time, bit) for bit in bits])
-    return np.sum(levels > threshold, axis=0)
+def crossings(time, wave, level, direction=0):
+    """Times at which wave crosses level (linear between points); direction +1 rising, -1 falling, 0 both."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction:
+        index = index[above[index + 1] == (direction > 0)]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+@dataclass(frozen=True)
+class Window:
+    edges: np.ndarray      # cycles + 1 sampling edges; cycle k runs from edges[k] to edges[k + 1]
+    ones: np.ndarray       # retimed code of each cycle, as its count of ones
+
+    @property
+    def cycles(self):
+        return len(self.ones)
+
+
+def window(record, start, cycles, threshold):
+    """The measured window of cycles sampling edges from the first CLKB rising edge after start."""
+    time, clkb = record["time"], require(record, "xdut.clkb")[0]
+    edges = crossings(time, clkb, threshold, +1)
+    edges = edges[edges >= start][:cycles + 1]
+    if len(edges) < cycles + 1:
+        raise ReadoutError(f"the run has {max(len(edges) - 1, 0)} clock cycles after {start:g} s, {cycles} wanted")
+    middles = 0.5 * (edges[:-1] + edges[1:])
+    levels = np.array([np.interp(middles, time, bit) for bit in require(record, *BITS)])
+    return Window(edges, np.sum(levels > threshold, axis=0))
+
+
+def release(record, threshold):
+    """When RST falls for the last time."""
+    falls = crossings(record["time"], require(record, "rst")[0], threshold, -1)
+    if len(falls) == 0:
+        raise ReadoutError("RST never falls in the run")
+    return float(falls[-1])
 
 
 def normalised(ones):
     """Output in full-scale units: (2 n - 7)/7."""
     return (2.0 * np.asarray(ones) - LEVELS) / LEVELS
+
+
+def selected_level(y):
+    """Count of ones that a quantizer with ideal thresholds gives for y (units of full scale)."""
+    return np.sum(np.asarray(y)[..., None] > THRESHOLDS, axis=-1)
+
+
+def wrong_codes(ones, y):
+    """Cycles whose code is two levels or more from the level y selects, or one level off while
+    y stands more than half a step (1/7) from the threshold between the two."""
+    ones, y = np.asarray(ones), np.asarray(y)
+    level = selected_level(y)
+    apart = np.abs(ones - level)
+    between = THRESHOLDS[np.clip(np.minimum(ones, level), 0, LEVELS - 1)]
+    return (apart >= 2) | ((apart == 1) & (np.abs(y - between) > 1.0 / LEVELS))
+
+
+def late_changes(record, edges, threshold, allowance=ALLOWANCE_S):
+    """Cycles in which a retimed bit moves anywhere but within allowance after CLKD's rising edge."""
+    time = record["time"]
+    clkd = crossings(time, require(record, "xdut.clkd")[0], threshold, +1)
+    flagged = np.zeros(len(edges) - 1, dtype=bool)
+    for k in range(len(edges) - 1):
+        loads = clkd[(clkd > edges[k]) & (clkd < edges[k + 1])]
+        for bit in require(record, *BITS):
+            for moment in crossings(time, bit, threshold):
+                if not edges[k] <= moment < edges[k + 1]:
+                    continue
+                if not any(load <= moment <= load + allowance for load in loads):
+                    flagged[k] = True
+    return flagged
+
+
+def dac_update(record, edge):
+    """When the DAC takes the code decided at edge: CLKD's next rising edge plus the flop and driver."""
+    clkd = require(record, "xdut.clkd")[0]
+    threshold = 0.5 * (np.max(clkd) + np.min(clkd))
+    loads = crossings(record["time"], clkd, threshold, +1)
+    loads = loads[loads > edge]
+    if len(loads) == 0:
+        raise ReadoutError(f"the run ends before the DAC takes the code decided at {edge:g} s")
+    return loads[0] + DAC_LAG_S
+
+
+def node_at(record, moments):
+    """Differential summing node at the given instants, in units of y."""
+    yp, yn = require(record, *VECTORS["node"])
+    return np.interp(moments, record["time"], yp - yn) / ALPHA
+
+
+def decision_errors(record, span, threshold):
+    """Cycles of the window that hold a decision error of either kind."""
+    y = node_at(record, span.edges[:-1])
+    return int(np.sum(wrong_codes(span.ones, y) | late_changes(record, span.edges, threshold)))
 
 
 def code_error_pct(ones, input_fs):
@@ -71,56 +179,89 @@ def end_run_max(ones):
     return longest
 
 
-def state_corrected_mean(ones, first_state, last_state, charge_scale):
-    """Long-run mean output estimated from a short window of codes and the first integrator's state.
+def time_mean(time, wave, start, stop):
+    """Mean of a waveform over [start, stop], trapezoidal between the saved points."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    w = np.interp(t, time, wave)
+    return float(np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t)) / (stop - start))
 
-    Whatever the window's mean output leaves of the first integrator's input is left on C1,
-    so the long-run mean is the window's mean plus the change of the first integrator's
-    differential output (V) times charge_scale = R1 C1 / Ts (full-scale units per V), over the
-    cycles. The state is read at the clock edges that open and close the window.
+
+@dataclass(frozen=True)
+class Offset:
+    """Input-referred offset of the loop, in units of full scale.
+
+    The first integrator holds mean(v) = u + input_side - g mean(x2) - (its change)/(c1 N) over any
+    window, so input_side follows from the window's codes, input, state change and mean x2. The
+    quantizer-side offset is what the decisions add to y on average: mean(v) - mean(y). Through the
+    loop's finite DC gain the two reach the output as (input_side + g quantizer_side)/(1 + g(1 + d)).
     """
-    cycles = len(ones)
-    if cycles == 0:
+    input_side: float
+    quantizer_side: float
+    g: float
+    d: float
+
+    @property
+    def total(self):
+        return (self.input_side + self.g * self.quantizer_side) / (1.0 + self.g * (1.0 + self.d))
+
+
+def offset_of(mean_v, mean_u, x1_change, mean_x2, mean_y, c1, g, d, cycles):
+    """Offset from a window's means (all in units of full scale or of the state)."""
+    if cycles <= 0:
         raise ReadoutError("no cycles in the window")
-    return float(np.mean(normalised(ones)) + (last_state - first_state) * charge_scale / cycles)
+    input_side = mean_v - mean_u + x1_change / (c1 * cycles) + g * mean_x2
+    return Offset(input_side, mean_v - mean_y, g, d)
+
+
+def loop_offset(record, span, table):
+    """Offset of a transistor run over its window, with the circuit's own scales."""
+    loop, sizes = table["loop"], sizing.size(table)
+    time = record["time"]
+    start, stop = (dac_update(record, edge) for edge in span.edges[[0, -1]])
+    x1p, x1n, x2p, x2n = require(record, *VECTORS["states"])
+    inp, inn = require(record, *VECTORS["input"])
+    x1 = np.interp([start, stop], time, x1p - x1n) / sizes.output_scale[0]
+    return offset_of(mean_v=float(np.mean(normalised(span.ones))),
+                     mean_u=time_mean(time, inp - inn, start, stop) / sizing.FULL_SCALE,
+                     x1_change=float(x1[1] - x1[0]),
+                     mean_x2=time_mean(time, x2p - x2n, start, stop) / sizes.output_scale[1],
+                     mean_y=float(np.mean(node_at(record, span.edges[:-1]))),
+                     c1=loop["c1"], g=loop["g"], d=loop["d"], cycles=span.cycles)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a modulator run")
     parser.add_argument("figure", choices=["dc", "tone", "offset"])
     parser.add_argument("--file", default="codes.txt")
-    parser.add_argument("--first-edge", type=float, required=True, help="first measured clock edge, s")
+    parser.add_argument("--settle", type=int, required=True, help="cycles between RST falling and the window")
     parser.add_argument("--cycles", type=int, required=True)
-    parser.add_argument("--period", type=float, default=50e-9)
     parser.add_argument("--input", type=float, default=None, help="DC input in full-scale units")
     parser.add_argument("--coefficients", default="design/coefficients.toml")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     threshold = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2.0
-    vectors = {"dc": 7, "tone": 9, "offset": 9}[arguments.figure]
-    time, values = read_wrdata(folder / arguments.file, vectors)
-    times = sample_times(arguments.first_edge, arguments.period, arguments.cycles)
-    ones = ones_count(time, values[:7], times, threshold)
+    record = read_named(folder / arguments.file)
+    span = window(record, release(record, threshold), arguments.settle + arguments.cycles, threshold)
+    span = Window(span.edges[arguments.settle:], span.ones[arguments.settle:])
 
     if arguments.figure == "dc":
         if arguments.input is None:
             parser.error("dc needs --input")
-        print(f"code_error_pct = {code_error_pct(ones, arguments.input):.4f}")
-        print(f"mean_code = {np.mean(ones):.4f}")
+        print(f"code_error_pct = {code_error_pct(span.ones, arguments.input):.4f}")
+        print(f"mean_code = {np.mean(span.ones):.4f}")
     elif arguments.figure == "tone":
-        edges = times - arguments.period * 0.5
-        node = np.interp(edges, time, values[7] - values[8])
-        print(f"end_run_max = {end_run_max(ones)}")
-        print(f"qrms_tran_db = {20 * np.log10(np.sqrt(np.mean(node ** 2)) / ALPHA):.4f}")
+        y = node_at(record, span.edges[:-1])
+        print(f"end_run_max = {end_run_max(span.ones)}")
+        print(f"qrms_tran_db = {20 * np.log10(np.sqrt(np.mean(y ** 2))):.4f}")
     else:
-        table = coefficients.read(arguments.coefficients)
-        sizes = sizing.size(table)
-        charge_scale = sizes.r1_ohm * sizes.c1_f * table["design"]["sample_rate_hz"]
-        window = arguments.first_edge + np.array([0, arguments.cycles]) * arguments.period
-        state = np.interp(window, time, values[7] - values[8])
-        estimate = state_corrected_mean(ones, state[0], state[1], charge_scale)
-        print(f"offset_mv = {estimate * 1e3:.4f}")
+        offset = loop_offset(record, span, coefficients.read(arguments.coefficients))
+        print(f"offset_mv = {offset.total * sizing.FULL_SCALE * 1e3:.4f}")
+        print(f"input_side_mv = {offset.input_side * sizing.FULL_SCALE * 1e3:.4f}")
+        print(f"quantizer_side_mv = {offset.quantizer_side * sizing.FULL_SCALE * 1e3:.4f}")
+    print(f"decision_errors = {decision_errors(record, span, threshold)}")
+    print(f"cycles = {span.cycles}")
     return 0
 
 

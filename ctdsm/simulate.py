@@ -19,8 +19,10 @@ def quantize(y, offsets=None):
     return (2 * ones - LEVELS) / LEVELS, ones
 
 
-def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=None, weights=None):
-    """Simulate cycles samples with u(t) = dc + amplitude sin(2 pi frequency t + phase), t in Ts.
+def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=None, weights=None, held=None):
+    """Simulate cycles samples with u(t) = dc + held[n] + amplitude sin(2 pi frequency t + phase), t in Ts.
+
+    held, when given, is an input of one value a cycle, held from one sampling instant to the next.
 
     weights, when given, are the seven main-DAC units' relative currents (mean 1).
     Returns (v, y, x, ones): the output, quantizer input, state at each sample and the count of ones.
@@ -42,13 +44,14 @@ def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=N
     v, y, x, ones = (np.zeros(cycles) for _ in range(4))
     x = np.zeros((cycles, size))
     for n in range(cycles):
-        u = dc + amplitude * np.sin(omega * n + phase)
+        level = dc + (held[n] if held is not None else 0.0)
+        u = level + amplitude * np.sin(omega * n + phase)
         y[n] = cx @ state - loop.d * previous_direct + loop.b * u
         v[n], ones[n] = quantize(y[n], offsets)
         count = int(ones[n])
         dac = (np.sum(units[:count]) - np.sum(units[count:])) / LEVELS
         x[n] = state
-        drive = dc * held_u + (amplitude * np.imag(np.exp(1j * (omega * n + phase)) * tone) if amplitude else 0.0)
+        drive = level * held_u + (amplitude * np.imag(np.exp(1j * (omega * n + phase)) * tone) if amplitude else 0.0)
         state = phi @ state + late * dac + early * previous_dac + drive
         previous_dac, previous_direct = dac, v[n]
     return v, y, x, ones

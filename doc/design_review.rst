@@ -31,7 +31,7 @@ changed and the test or run that now covers it.
      - serious
      - One switch between the two outputs and one between the two virtual grounds of each
        integrator. Only the differential charge is cleared.
-     - ``dc`` starts from a supply ramp with RST high and releases it at 7 us.
+     - ``dc`` starts from a supply ramp with RST high and releases it.
    * - R3
      - The resonator leaves a finite loop gain at DC, NTF(1) = g/(1 + g(1 + d)), so the
        quantizer-side offset and the mean quantization error reach the output. With g near
@@ -82,3 +82,77 @@ changed and the test or run that now covers it.
      - Offset samples run at typical only, at most 120 cycles each, read by an estimator that
        corrects for the first integrator's state.
      - ``tests/test_readout.py`` (estimator with known answers); CI's recorded run time.
+
+Review of the first whole-loop runs
+-----------------------------------
+
+The landed loop was read as waveforms and netlists, and three short loop runs were made at slow.
+A second reading of the plan added three cases (C1 to C3). Each row names the test or run that
+covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The retimed bits fell from 1 to 0 at the falling edge of the delayed clock in 30 to 84
+       of 200 cycles at slow, and the typical tone read code 7 five times with y below zero.
+       The readout sampled before the drop, so ``dc`` read +15 % at slow and the offset samples
+       +15 mV. ngspice had stepped over the flip-flops' clock edges, whose internal charges lie
+       below the default chgtol.
+     - serious
+     - Solver settings from a recorded convergence study (``make convergence``,
+       doc/convergence.rst), in one file that every loop bench includes, and a decision check in
+       the readout.
+     - Own rows ``dc_decisions``, ``tone_decisions`` and ``offset_decisions`` (no decision error);
+       ``tests/test_readout.py``.
+   * - L2
+     - The ladder's top current source (regular-Vt PMOS, W/L = 2/4) needed 1.4 to 1.6 V, which
+       left the iref cascode that draws from it no headroom. VCM sat 22 mV low in the typical
+       tone and the upper thresholds were 6 to 8.5 % small. The headroom bench loaded the node
+       with an lvt diode and could not see it.
+     - serious
+     - lvt PMOS of W/L = 16/4 and NMOS of 8/4 in the ladder's mirrors; the headroom bench loads
+       iref with the real ladder.
+     - Own rows ``ladder_cascode_margin`` (at least 100 mV), ``ladder_centre`` (within 3 mV)
+       and ``vcm_error`` (VCM within 10 mV of VDD/2 in the running loop).
+   * - L3
+     - About 60 pF of DAC bias gates charged by I_u took 5 to 6 us, so RST had to be held for
+       7 us and every loop run spent 140 cycles starting.
+     - moderate
+     - A fast-charge cell (``dac_boost``) that acts only while RST is high.
+     - Own row ``powerup_ready`` (supply at 90 % to the main DAC's full-scale current within
+       1 %, at most 2 us at every corner).
+   * - C1
+     - With R1 at the virtual ground, finite GBW also multiplies each integrator's gain by
+       1/(1 + 1/(2 pi GBW R C)), about 6 % at 60 MHz for R1C1 = 42 ns. The loop model has only
+       the pole, so the S printed for the box can be above the true one.
+     - moderate
+     - Not built yet: the error model takes each integrator's gain loss from its measured GBW,
+       R and C, and the S-figure is evaluated with it.
+     - Open in signoff/pending (``model``, ``review_gbw_gain_loss``).
+   * - C2
+     - At zero input the noise-free loop can lock into a two-level pattern with a mean code of
+       zero while the resonator state x2 absorbs the first integrator's offset. An estimate
+       that corrects only for the charge change then reads such an offset low.
+     - moderate
+     - The offset estimate adds g times the window's mean of x2 (the first integrator's own
+       offset) and the quantizer-side offset (mean code less mean y over the window) through
+       NTF(1).
+     - ``tests/test_readout.py``: model runs with known offsets at the first integrator
+       (0.8, 2 and -4 mV, read within 0.25 mV) and at the quantizer (±28.6 mV, read as NTF(1)
+       of it within 0.15 mV).
+   * - C3
+     - Drivers whose gates cross low turn both NMOS switches of a unit off at every update, and
+       the unit's drain then collapses.
+     - moderate
+     - The drivers were already cross-coupled NAND gates on the switch rail, so the higher
+       gate of a pair stays above 1.0 V through an update (``dac_step``, 1.07 V at tt, 1.10 V at
+       slow).
+     - Own row ``dac_update_drain``: the unit drain stays above 300 mV during updates (390 mV
+       at slow, 409 mV at tt), which keeps the top unit device 100 mV above its V_DSAT.

@@ -49,6 +49,37 @@ Op-amps, integrators, bias and reference
 * **Second op-amp tail margin of 94 mV at ss, -40 C with low R and C.** Fix: a wider pair and
   tail, now 162 mV.
 
+* **CMFB tail margin of 81 mV at ss, -40 C and 1.62 V with low resistors and capacitors**
+  (both op-amps, headroom bench at that crossing; 123 mV at slow once VCM sat where it should).
+  The tail was mirrored from BP, whose V_DSAT is 0.19 V there, and low R raises the bias current
+  by about 17 %. Fix: the tail on BT at W = 120, L = 8 (V_DSAT 0.16 V) and a CMFB pair of W = 80,
+  now 147 mV there and 184 mV at slow.
+* **CMFB pair just out of saturation at ff, 85 C and 1.62 V** (its drain 0.07 V below its source
+  against a V_DSAT of 0.10 V). The loop still regulates, with 14 MHz of common-mode GBW and 68
+  degrees. Doubling the CMFB mirror put the pair back in saturation but took the common-mode
+  phase margin to 45.6 degrees at ss with low passives, so it was not kept. Left as it is.
+* **The op-amp's 30-sample offset sigma moved from 0.77 to 0.89 mV when the sheet was redrawn.**
+  The mismatch draws follow the netlist's device order. The redrawn sheets keep the old order.
+
+Quantizer
+---------
+
+* **The ladder's top current source had no headroom.** A regular-Vt PMOS diode of W/L = 2/4 at
+  7.1 uA needs 1.4 V at tt and 1.6 V at slow, which left the iref cascode that draws from it in
+  triode (margin -222 mV at tt, -259 mV at slow). The shortfall flowed out of VCM, which sat
+  about 22 mV low in the typical tone, and shrank the upper thresholds by 6 to 8.5 %. The bottom
+  NMOS of W/L = 1/4 also lost its margin at ff, 85 C and 1.62 V. Fix: lvt PMOS of W/L = 16/4 and
+  NMOS of 8/4; the cascode now keeps 345 mV at slow and VCM is within 0.8 mV of VDD/2.
+* **The headroom bench could not see it**, because it loaded ILADP with an lvt diode. Fix: the
+  real ladder as the load, with the cascode margin and the string's centre as own rows.
+* **The comparator offset bench took over 40 s a sample** (100 cycles at a 50 ps step). Fix: a
+  12-step bisection on the first decision of a 15 ns run, altering the input sources so that
+  the sample keeps its draw. A 0.5 ns step limit read a -11.3 mV offset 0.7 mV large; 50 ps and
+  20 ps agree within 0.08 mV.
+* **The op-amp offset bench latched with both outputs at VDD at fast** in unity gain through
+  level shifts, because the output common mode fed the input's. Fix: feed back only the
+  differential and hold the input common mode 0.21 V below VCM.
+
 DACs
 ----
 
@@ -68,25 +99,62 @@ DACs
   width. Narrow devices of another width do not ratio. Fix: diode, units and return sources
   all made of identical 2 um fingers; the summing node now moves 0.4 mV.
 
+* **The mismatch row could not be judged on the drawn array** while its bench also held the
+  undrawn steering switches, so signoff counted it as a schematic figure. Fix: the bench holds
+  the unit drains at their operating 0.43 V through ammeters, with the reference current from
+  the supply, so that the array is the bench's only block.
+* **A dummy count of m = 5 in the array's sheet netlisted as m = 1**, because the kit's nfet
+  symbol prints its mult attribute. Fix: mult = 5.
+* **The extracted array first read 22 to 50 % more unit sigma than the schematic** at 30
+  samples. The extracted netlist has four fingers a unit and 40 dummy fingers, so the same seed
+  draws other numbers. At 100 samples the two agree within 0.01 % (0.115 against 0.124 %).
+
+Power-up
+--------
+
+* **The matched boost diodes first shared one switch between gate and drain**, whose drop under
+  the boost current left IREF 0.23 V high. Fix: the gates have their own switch, which carries
+  no DC, and only the net I_u crosses the drain switch.
+* **The pull-ups and pull-downs of the boost were wired to the wrong reset phase** and held it
+  off. Fix: RST and RSTB swapped on them.
+* **A two-stage boost mirror (NMOS 1:8, then PMOS 1:1) left IREF 1.5 to 3.4 % off** at the
+  corners, because the two halves of each mirror sat at drain voltages up to 0.5 V apart. Fix:
+  cross-fed single-stage 1:12 mirrors, about 0.3 % off.
+* **Regular-Vt transmission gates at 0.8 V did not conduct at slow** (1.62 V, -40 C), so IREF
+  overshot. Fix: lvt switches.
+* **Those lvt switches, held off against a rail, leaked at fast** (85 C), raised IRET by 13 mV
+  and cut the return current by 5 % and the main DAC current by 0.12 %. Fix: single switches of
+  the polarity that is held hard off, with the far nodes left floating.
+* **An NMOS switch for the spare bias current dropped 0.7 V at slow** and delayed the iref start
+  by 0.3 us. Fix: a PMOS switch.
+* **A gate label that lay on a wire shorted two nets** in a generated sheet: xschem connects a
+  pin that lies on the middle of a wire. Pins are kept off other wires and the netlist checked.
+
 Whole loop
 ----------
 
 * **The loop ran away after the reset was released at 2 us.** The first integrator saturated
   with the code at full scale because the main DAC sank no current yet: its switch-gate rail
   follows the return sources' gate node (IRET), about 36 pF charged by I_u, and the unit gate
-  node (24 pF), so the DAC is biased only 5 to 6 us after the supply ramp. Fix: the testbenches
-  start the clock at 6.75 us and release RST at 7 us, and the datasheet asks for RST to be held
-  for 7 us after power-up.
+  node (24 pF), so the DAC was biased only 5 to 6 us after the supply ramp. The first fix held
+  RST for 7 us, which cost every loop run 140 cycles. Fix: the fast-charge cell ``dac_boost``
+  (see Power-up below); RST is now released at 2.5 us.
 * **Rare all-ones codes in the loop runs** (a code of 7 with the quantizer input near zero,
-  then a full-scale kick). The comparators had decided right; ngspice had taken a 1 ns step
-  across the delayed clock's edge and the retime flops settled into a state that their inputs
-  never had. A run with a 0.2 ns step limit or with trtol = 1 or 3 showed none in the same
-  window. Fix: the loop testbenches run with trtol = 3, which doubles their CPU time. This is
-  not enough: the 30 offset samples still show isolated codes of 7 in an idle 3/4 pattern.
-  The step control is blind to the flops' internal charges, which are below ngspice's default
-  chgtol of 1e-14 C. With chgtol = 1e-16 the same window ran clean at about three times the
-  CPU time of the default; the loop benches do not use it yet, so the loop rows carry these
-  events.
+  then a full-scale kick). The comparators had decided right; ngspice had stepped across the
+  delayed clock's edges and the retime flops settled into a state that their inputs never had,
+  so the retimed bits changed in the middle of a cycle. trtol = 3, the first fix, still left
+  them. The flops' internal charges lie below ngspice's default chgtol of 1e-14 C, so the step
+  control is blind to them. Fix: every loop bench includes benches/solver.spice (gear,
+  chgtol = 1e-16), chosen by the convergence study, and the readout counts decision errors.
+* **Cheaper solver settings stored wrong codes too** (doc/convergence.rst, 40-cycle windows at
+  tt and slow, zero and -0.5 input). trtol = 3 gave 11 to 17 cycles with decision errors in
+  40, the trapezoidal rule gave 5 to 20 even at chgtol = 1e-16, and gear at chgtol = 3e-16 gave
+  7 and 2 at tt. Only gear at chgtol = 1e-16 matched the reference (reltol 1e-4, chgtol 1e-17,
+  0.1 ns step limit) code for code, at about 10 CPU seconds a cycle on a loaded machine.
+* **A breakpoint train around the delayed clock's rising edge did not help.** Forced time points
+  every 0.1 ns from 1.9 to 7.9 ns after each clock edge, with trtol = 3, still left 4 decision
+  errors in 44 cycles at tt and cost as much as chgtol = 1e-16. The flops also fail at the
+  falling edge. Dropped.
 * **Summing node time constant of 1.12 ns** with a 4.05 kOhm node (ELD units of 0.4 I_u). The
   seven comparators, with their kickback dummies, load each side with about 200 fF. Fix: ELD
   units of 2/3 I_u and a 2.43 kOhm node, 0.64 ns.

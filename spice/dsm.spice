@@ -8,7 +8,12 @@
 
 * bias, VCM and reference currents
 xbias VDD VSS VCM ib1 ib2 ib3 ib4 bias
-xiref VDD VSS VREF ib3 odac oeldn osink oladn iret ieldp iladp iref
+xiref VDD VSS VREF ib3 odac oeldn osink oladn isink ieldp iladp iref
+
+* While RST is high the DAC bias nodes charge from 1:12 mirrors of the reference currents and
+* the spare bias current speeds up the iref amplifier. Every assertion of RST first upsets those
+* nodes, so RST must stay high for 2 us each time, counted from the supply ramp at power-up.
+xboost VDD VSS RST ib4 ib3 odac idac isink iret dac_boost
 
 * loop filter; x1 = X1P - X1N, x2 = X2P - X2N, and the resonator feeds -g x2 back
 xint1 VDD VSS RST INP INN vg1p vg1n x1p x1n x2n x2p VCM ib1 int1
@@ -18,7 +23,7 @@ xint2 VDD VSS RST x1p x1n vg2p vg2n x2p x2n VCM ib2 osink int2
 xsum INP INN x1p x1n x2p x2n VCM yp yn VSS summer
 
 * feedback: a one in Tk sinks a unit from the P side
-xdac VDD VSS T1 T2 T3 T4 T5 T6 T7 vg1p vg1n odac iret main_dac
+xdac VDD VSS T1 T2 T3 T4 T5 T6 T7 vg1p vg1n idac iret main_dac
 xeld VDD VSS T1 T2 T3 T4 T5 T6 T7 yp yn oeldn ieldp eld_dac
 
 * quantizer and retiming

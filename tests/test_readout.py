@@ -1,39 +1,137 @@
-"""The code and offset readout of transistor-level runs."""
+"""The code, decision and offset readout of transistor-level runs."""
 
 import numpy as np
 import pytest
 
-from ctdsm import design
-from ctdsm.readout import (ReadoutError, code_error_pct, end_run_max, ones_count, read_wrdata, sample_times,
-                           state_corrected_mean)
+from ctdsm import coefficients, design
+from ctdsm.readout import (ALPHA, ReadoutError, code_error_pct, decision_errors, end_run_max, offset_of, read_named,
+                           time_mean, window, wrong_codes)
 from ctdsm.simulate import run
 
 PERIOD = 50e-9
+VDD = 1.8
+HALF = VDD / 2
 
 
-def thermometer_waveforms(codes, vdd=1.8, points=20):
-    """Seven bit waveforms that hold each code for a period, with 1 ns edges after each clock edge."""
-    time = np.concatenate([n * PERIOD + np.linspace(0, PERIOD, points, endpoint=False) for n in range(len(codes))])
-    bits = np.zeros((7, time.size))
-    for n, code in enumerate(codes):
-        bits[:code, n * points:(n + 1) * points] = vdd
-    return time, bits
+def ramp(time, moments, levels, edge=0.2e-9):
+    """Piecewise-constant levels[k] from moments[k], joined by straight edges."""
+    wave = np.full(time.size, float(levels[0]))
+    for moment, before, after in zip(moments[1:], levels[:-1], levels[1:]):
+        share = np.clip((time - moment) / edge, 0.0, 1.0)
+        wave = np.where(time >= moment, before + (after - before) * share, wave)
+    return wave
 
 
-def write_wrdata(path, time, vectors):
-    columns = []
-    for vector in vectors:
-        columns += [time, vector]
-    np.savetxt(path, np.column_stack(columns))
+def record_of(codes, y=None, drops=(), points=200):
+    """A loop record in which cycle k samples y[k] at CLKB's edge and its code reaches T 0.5 ns after CLKD rises.
+
+    drops lists (cycle, bit) pairs whose bit falls back to 0 at CLKD's falling edge, as a flip-flop stepped
+    over by the solver does."""
+    cycles = len(codes)
+    y = np.array([(2 * c - 7) / 7 for c in codes]) if y is None else np.asarray(y, dtype=float)
+    time = np.linspace(0, (cycles + 1) * PERIOD, (cycles + 1) * points + 1)
+    starts = np.arange(cycles + 1) * PERIOD
+    clock = lambda delay: HALF + HALF * np.sign(np.sin(2 * np.pi * (time - delay) / PERIOD) + 1e-12)
+    record = {"time": time, "xdut.clkb": clock(0.3e-9), "xdut.clkd": clock(3.5e-9)}
+    loads = np.concatenate([[0.0], starts[:cycles] + 4.0e-9])
+    for bit in range(7):
+        levels = [0.0] + [VDD if code > bit else 0.0 for code in codes]
+        wave = ramp(time, loads, levels)
+        for cycle, dropped in drops:
+            if dropped == bit:
+                wave = np.where((time > starts[cycle] + 28.5e-9) & (time < starts[cycle + 1] + 4e-9), 0.0, wave)
+        record[f"t{bit + 1}"] = wave
+    node = ramp(time, np.concatenate([[0.0], starts[1:cycles] - 20e-9]), y)
+    record["xdut.yp"], record["xdut.yn"] = HALF + ALPHA * node / 2, HALF - ALPHA * node / 2
+    return record
+
+
+def write_named(path, record):
+    names = list(record)
+    header = " ".join(name if name == "time" else f"v({name})" for name in names)
+    np.savetxt(path, np.column_stack([record[name] for name in names]), header=header, comments="")
+
+
+def errors_of(record, cycles):
+    return decision_errors(record, window(record, 0.0, cycles, HALF), HALF)
+
+
+CODES = [3, 4, 3, 5, 4, 2, 3, 4, 6, 1, 4, 3]
 
 
 def test_codes_read_back(tmp_path):
-    codes = [0, 7, 3, 4, 1, 6, 5, 2]
-    time, bits = thermometer_waveforms(codes)
-    write_wrdata(tmp_path / "codes.txt", time, bits)
-    time, values = read_wrdata(tmp_path / "codes.txt", 7)
-    found = ones_count(time, values, sample_times(0.0, PERIOD, len(codes)), 0.9)
-    assert list(found) == codes
+    write_named(tmp_path / "codes.txt", record_of(CODES))
+    record = read_named(tmp_path / "codes.txt")
+    assert list(window(record, 0.0, len(CODES) - 1, HALF).ones) == CODES[:-1]
+
+
+def test_window_opens_at_the_first_edge_after_start():
+    record = record_of(CODES)
+    assert list(window(record, 2.1 * PERIOD, 4, HALF).ones) == CODES[3:7]
+
+
+def test_clean_record_has_no_decision_error():
+    assert errors_of(record_of(CODES), len(CODES) - 1) == 0
+
+
+def test_one_spurious_all_ones_code_counts_once():
+    codes = list(CODES)
+    codes[5] = 7
+    y = [(2 * c - 7) / 7 for c in CODES]
+    assert errors_of(record_of(codes, y=y), len(codes) - 1) == 1
+
+
+def test_a_bit_dropping_mid_cycle_counts_once():
+    assert errors_of(record_of(CODES, drops=[(4, 1)]), len(CODES) - 1) == 1
+
+
+def test_one_level_off_next_to_a_threshold_is_no_error():
+    y = [(2 * c - 7) / 7 for c in CODES]
+    y[3] = 4 / 7 - 0.05          # just below the threshold between codes 5 and 6, decided as 6
+    codes = list(CODES)
+    codes[3] = 6
+    assert errors_of(record_of(codes, y=y), len(codes) - 1) == 0
+    y[3] = 4 / 7 - 0.2           # more than half a step below it: an error
+    assert errors_of(record_of(codes, y=y), len(codes) - 1) == 1
+
+
+def test_wrong_codes_by_distance():
+    assert list(wrong_codes([3, 3, 3, 5], [-0.1, 0.1, 0.45, 0.0])) == [False, False, True, True]
+
+
+def test_swapped_node_polarity_fails_the_known_answer():
+    record = record_of(CODES)
+    record["xdut.yp"], record["xdut.yn"] = record["xdut.yn"], record["xdut.yp"]
+    assert errors_of(record, len(CODES) - 1) >= 4
+
+
+def test_missing_column_fails(tmp_path):
+    record = record_of(CODES)
+    del record["xdut.clkd"]
+    with pytest.raises(ReadoutError):
+        errors_of(record, len(CODES) - 1)
+    write_named(tmp_path / "codes.txt", record)
+    with pytest.raises(ReadoutError):
+        errors_of(read_named(tmp_path / "codes.txt"), len(CODES) - 1)
+    del record["xdut.clkb"]
+    with pytest.raises(ReadoutError):
+        window(record, 0.0, 3, HALF)
+
+
+def test_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(ReadoutError):
+        read_named(tmp_path / "absent.txt")
+    (tmp_path / "codes.txt").write_text("time v(t1) v(t2)\n0 1 2\n3 4\n")
+    with pytest.raises(ReadoutError):
+        read_named(tmp_path / "codes.txt")
+    (tmp_path / "codes.txt").write_text("0 1 2\n1 4 5\n2 3 3\n")
+    with pytest.raises(ReadoutError):
+        read_named(tmp_path / "codes.txt")
+
+
+def test_short_run_fails():
+    with pytest.raises(ReadoutError):
+        window(record_of(CODES), 0.0, len(CODES) + 3, HALF)
 
 
 def test_code_error_sign_and_scale():
@@ -49,48 +147,56 @@ def test_end_runs():
     assert end_run_max([1, 6, 3]) == 0
 
 
-def test_missing_file_fails(tmp_path):
+def test_time_mean_of_a_ramp():
+    time = np.linspace(0, 1, 11)
+    assert time_mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_offset_terms_scale_and_sign():
+    """Each term on its own, with g = 0.02 and d = 0.4 (loop gain 1.028 at DC)."""
+    zero = dict(mean_v=0.0, mean_u=0.0, x1_change=0.0, mean_x2=0.0, mean_y=0.0, c1=0.5, g=0.02, d=0.4, cycles=10)
+    assert offset_of(**{**zero, "mean_v": 0.01}).total == pytest.approx(0.01 * 1.02 / 1.028)
+    assert offset_of(**{**zero, "mean_u": 0.01}).total == pytest.approx(-0.01 / 1.028)
+    assert offset_of(**{**zero, "x1_change": 0.1}).total == pytest.approx(0.02 / 1.028)
+    assert offset_of(**{**zero, "mean_x2": 0.5}).total == pytest.approx(0.01 / 1.028)
+    assert offset_of(**{**zero, "mean_y": 0.5}).total == pytest.approx(-0.01 / 1.028)
     with pytest.raises(ReadoutError):
-        read_wrdata(tmp_path / "absent.txt", 7)
+        offset_of(**{**zero, "cycles": 0})
 
 
-def test_garbled_file_fails(tmp_path):
-    (tmp_path / "codes.txt").write_text("0 1 2\n3 4\n")
-    with pytest.raises(ReadoutError):
-        read_wrdata(tmp_path / "codes.txt", 7)
+def model_offset(loop, input_side, quantizer_side, cycles=100, settle=50):
+    """The estimate from a model run with offsets at the first integrator and at the quantizer.
+
+    An input-side offset enters the first integrator only, so it is played as an input whose
+    feed-forward share b is taken back at the quantizer. The DAC switches tau after each sample,
+    so the window's DAC charge is its codes' sum less tau times the change across the window."""
+    v, y, states, _ = run(loop, cycles + settle + 1, dc=input_side,
+                          offsets=[loop.b * input_side - quantizer_side] * 7)
+    span = slice(settle, settle + cycles)
+    x1 = states[:, 1]
+    x1_change = x1[settle + cycles] - x1[settle] - loop.c[0] * loop.tau * (v[settle + cycles - 1] - v[settle - 1])
+    return offset_of(np.mean(v[span]), 0.0, x1_change, np.mean(states[span, 3]), np.mean(y[span]) - loop.b * input_side,
+                     loop.c[0], loop.g, loop.d, cycles)
 
 
-def test_wrong_column_count_fails(tmp_path):
-    time, bits = thermometer_waveforms([1, 2, 3])
-    write_wrdata(tmp_path / "codes.txt", time, bits[:5])
-    with pytest.raises(ReadoutError):
-        read_wrdata(tmp_path / "codes.txt", 7)
+@pytest.fixture(scope="module")
+def chosen_loop():
+    table = coefficients.read("design/coefficients.toml")["loop"]
+    return design.loop_of(table["c1"], table["c2"], table["g"], table["d"])
 
 
-def test_short_run_fails():
-    time, bits = thermometer_waveforms([1, 2, 3])
-    with pytest.raises(ReadoutError):
-        ones_count(time, bits, sample_times(0.0, PERIOD, 5), 0.9)
+@pytest.mark.parametrize("input_side", [0.0008, 0.002, -0.004])
+def test_input_side_offset_is_recovered(chosen_loop, input_side):
+    """At zero input the loop idles in a two-level pattern whose mean can stay at zero; the
+    resonator's share g mean(x2) gives the first integrator's offset back within 0.25 mV."""
+    estimate = model_offset(chosen_loop, input_side, 0.0)
+    assert estimate.input_side == pytest.approx(input_side, abs=2.5e-4)
 
 
-def test_state_correction_recovers_the_input():
-    """Short windows of a model loop at DC: the corrected mean lands within 0.5 mV of the input,
-    where the plain mean misses by up to 1.7 mV; a doubled or negated correction misses too."""
-    loop = design.loop_of(0.86, 0.99, 0.02, 0.4)
-    corrected, plain = [], []
-    for dc in (0.013, -0.004, 0.0021, 0.031):
-        for cycles in (100, 120):
-            v, _, states, ones = run(loop, cycles + 21, dc=dc)
-            window, x1 = slice(20, 20 + cycles), states[:, 1]
-            corrected.append(state_corrected_mean(ones[window], x1[20], x1[20 + cycles], 1.0 / loop.c[0]) - dc)
-            plain.append(np.mean(v[window]) - dc)
-    assert np.max(np.abs(corrected)) < 5e-4
-    assert np.sqrt(np.mean(np.square(corrected))) < 0.5 * np.sqrt(np.mean(np.square(plain)))
-
-
-def test_state_correction_scale_and_sign():
-    """A state rise of 0.1 V with charge_scale 2 over 10 cycles adds 0.02 to the mean output."""
-    assert state_corrected_mean([4] * 10, 0.0, 0.1, 2.0) == pytest.approx(1 / 7 + 0.02)
-    assert state_corrected_mean([4] * 10, 0.1, 0.0, 2.0) == pytest.approx(1 / 7 - 0.02)
-    with pytest.raises(ReadoutError):
-        state_corrected_mean([], 0.0, 0.1, 2.0)
+@pytest.mark.parametrize("quantizer_side", [0.0286, -0.0286])
+def test_quantizer_side_offset_reaches_the_output_through_ntf1(chosen_loop, quantizer_side):
+    """0.1 LSB of quantizer offset (28.6 mV at the input scale) shows as NTF(1) of it, 0.56 mV."""
+    estimate = model_offset(chosen_loop, 0.0, quantizer_side)
+    ntf1 = chosen_loop.g / (1 + chosen_loop.g * (1 + chosen_loop.d))
+    assert estimate.total == pytest.approx(ntf1 * quantizer_side, abs=1.5e-4)
+    assert abs(estimate.input_side) < 5e-5

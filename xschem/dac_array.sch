@@ -136,27 +136,27 @@ C {devices/lab_pin.sym} 2040 250 0 0 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 2000 220 0 0 {name=l78 lab=IREF}
 C {devices/lab_pin.sym} 2040 220 0 0 {name=l79 lab=VSS}
 T {L 12+12 for 0.11 % sigma, VDSAT under 0.22 V} 2065 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 100 0 0 {name=MD1 L=12 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 100 0 0 {name=MD1 L=12 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=5 m=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 70 0 0 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 2300 130 0 0 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 2260 100 0 0 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 2300 100 0 0 {name=l83 lab=VSS}
-T {dummy, as a unit half} 2325 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 100 0 0 {name=MD2 L=12 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+T {dummy ring, 5 of the 20 unit halves} 2325 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 100 0 0 {name=MD2 L=12 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=5 m=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2560 70 0 0 {name=l84 lab=VSS}
 C {devices/lab_pin.sym} 2560 130 0 0 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 2520 100 0 0 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 2560 100 0 0 {name=l87 lab=VSS}
-T {dummy, as a unit half} 2585 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=MD3 L=12 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+T {dummy ring, 5 of the 20 unit halves} 2585 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=MD3 L=12 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=5 m=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 70 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 2820 130 0 0 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 2780 100 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 2820 100 0 0 {name=l91 lab=VSS}
-T {dummy, as a unit half} 2845 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3060 100 0 0 {name=MD4 L=12 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+T {dummy ring, 5 of the 20 unit halves} 2845 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 100 0 0 {name=MD4 L=12 W=20 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=5 m=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3080 70 0 0 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 3080 130 0 0 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 3040 100 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 3080 100 0 0 {name=l95 lab=VSS}
-T {dummy, as a unit half} 3105 75 0 0 0.2 0.2 {}
+T {dummy ring, 5 of the 20 unit halves} 3105 75 0 0 0.2 0.2 {}

@@ -4,245 +4,365 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -160 0 0 {name=p3 lab=INP}
-C {devices/ipin.sym} -400 -140 0 0 {name=p4 lab=INN}
-C {devices/opin.sym} -400 -120 0 0 {name=p5 lab=OUTP}
-C {devices/opin.sym} -400 -100 0 0 {name=p6 lab=OUTN}
-C {devices/ipin.sym} -400 -80 0 0 {name=p7 lab=VCM}
-C {devices/ipin.sym} -400 -60 0 0 {name=p8 lab=IBN}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IBN}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IBN}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {IBN diode, 10 uA unit, long L to match the loads} 90 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MB2 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -30 0 1 {name=l5 lab=BP}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l6 lab=IBN}
-C {devices/lab_pin.sym} 580 30 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 580 0 0 1 {name=l8 lab=VSS}
-T {10 uA into the PMOS unit} 650 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 0 0 0 {name=MB3 L=4 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1140 -30 0 1 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 1100 0 0 0 {name=l10 lab=BP}
-C {devices/lab_pin.sym} 1140 30 0 1 {name=l11 lab=BP}
-C {devices/lab_pin.sym} 1140 0 0 1 {name=l12 lab=VDD}
-T {PMOS unit, lvt for headroom at 1.62 V} 1210 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MB4 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -30 0 1 {name=l13 lab=BT}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l14 lab=IBN}
-C {devices/lab_pin.sym} 1700 30 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 1700 0 0 1 {name=l16 lab=VSS}
-T {10 uA into the tail unit} 1770 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=MB5 L=8 W=60 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2260 -30 0 1 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l18 lab=BT}
-C {devices/lab_pin.sym} 2260 30 0 1 {name=l19 lab=BT}
-C {devices/lab_pin.sym} 2260 0 0 1 {name=l20 lab=VDD}
-T {tail unit, L=8 for tail output resistance} 2330 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MT L=8 W=480 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -30 0 1 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l22 lab=BT}
-C {devices/lab_pin.sym} 2820 30 0 1 {name=l23 lab=TAIL}
-C {devices/lab_pin.sym} 2820 0 0 1 {name=l24 lab=VDD}
-T {tail, 80 uA for about 0.6 mS per input device} 2890 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 220 0 0 {name=M1 L=1 W=560 nf=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l25 lab=TAIL}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=INP}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l27 lab=N1P}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l28 lab=TAIL}
-T {560 um2 each for 0.75 mV offset sigma} 90 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 220 0 0 {name=M2 L=1 W=560 nf=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 190 0 1 {name=l29 lab=TAIL}
-C {devices/lab_pin.sym} 540 220 0 0 {name=l30 lab=INN}
-C {devices/lab_pin.sym} 580 250 0 1 {name=l31 lab=N1N}
-C {devices/lab_pin.sym} 580 220 0 1 {name=l32 lab=TAIL}
-T {560 um2 each for 0.75 mV offset sigma} 650 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 220 0 0 {name=M3 L=4 W=8 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 190 0 1 {name=l33 lab=N1P}
-C {devices/lab_pin.sym} 1100 220 0 0 {name=l34 lab=IBN}
-C {devices/lab_pin.sym} 1140 250 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 1140 220 0 1 {name=l36 lab=VSS}
-T {fixed half of the load, 20 uA, 32 um2 for offset} 1210 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=M4 L=4 W=8 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 190 0 1 {name=l37 lab=N1N}
-C {devices/lab_pin.sym} 1660 220 0 0 {name=l38 lab=IBN}
-C {devices/lab_pin.sym} 1700 250 0 1 {name=l39 lab=VSS}
-C {devices/lab_pin.sym} 1700 220 0 1 {name=l40 lab=VSS}
-T {fixed half of the load, 20 uA, 32 um2 for offset} 1770 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 220 0 0 {name=M5 L=2 W=4 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 190 0 1 {name=l41 lab=N1P}
-C {devices/lab_pin.sym} 2220 220 0 0 {name=l42 lab=CMC}
-C {devices/lab_pin.sym} 2260 250 0 1 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 2260 220 0 1 {name=l44 lab=VSS}
-T {CMFB part of the load, 2 x MC3, small for a fast CMC node} 2330 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 220 0 0 {name=M6 L=2 W=4 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 190 0 1 {name=l45 lab=N1N}
-C {devices/lab_pin.sym} 2780 220 0 0 {name=l46 lab=CMC}
-C {devices/lab_pin.sym} 2820 250 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 2820 220 0 1 {name=l48 lab=VSS}
-T {CMFB part of the load, 2 x MC3, small for a fast CMC node} 2890 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M7 L=0.3 W=36 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l49 lab=OUTP}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l50 lab=N1P}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 20 440 0 1 {name=l52 lab=VSS}
-T {second stage; wide so that N1 leaves the pair saturated at ff, 85 C, 1.62 V} 90 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 440 0 0 {name=M8 L=0.3 W=36 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 410 0 1 {name=l53 lab=OUTN}
-C {devices/lab_pin.sym} 540 440 0 0 {name=l54 lab=N1N}
-C {devices/lab_pin.sym} 580 470 0 1 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 580 440 0 1 {name=l56 lab=VSS}
-T {second stage; wide so that N1 leaves the pair saturated at ff, 85 C, 1.62 V} 650 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 440 0 0 {name=M9 L=4 W=280 nf=14 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1140 410 0 1 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} 1100 440 0 0 {name=l58 lab=BP}
-C {devices/lab_pin.sym} 1140 470 0 1 {name=l59 lab=OUTP}
-C {devices/lab_pin.sym} 1140 440 0 1 {name=l60 lab=VDD}
-T {140 uA, sets the output pole} 1210 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 440 0 0 {name=M10 L=4 W=280 nf=14 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1700 410 0 1 {name=l61 lab=VDD}
-C {devices/lab_pin.sym} 1660 440 0 0 {name=l62 lab=BP}
-C {devices/lab_pin.sym} 1700 470 0 1 {name=l63 lab=OUTN}
-C {devices/lab_pin.sym} 1700 440 0 1 {name=l64 lab=VDD}
-T {140 uA, sets the output pole} 1770 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2240 440 0 0 {name=RZP W=1.41 L=4.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2240 410 0 1 {name=l65 lab=N1P}
-C {devices/lab_pin.sym} 2240 470 0 1 {name=l66 lab=ZP}
-C {devices/lab_pin.sym} 2220 440 0 0 {name=l67 lab=VSS}
-T {1.25 kOhm, puts the Miller zero in the left half plane} 2330 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 440 0 0 {name=CCP model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 410 0 1 {name=l68 lab=ZP}
-C {devices/lab_pin.sym} 2800 470 0 1 {name=l69 lab=OUTP}
-T {0.46 pF Miller, sets GBW} 2890 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=RZN W=1.41 L=4.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l70 lab=N1N}
-C {devices/lab_pin.sym} 0 690 0 1 {name=l71 lab=ZN}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l72 lab=VSS}
-T {1.25 kOhm, puts the Miller zero in the left half plane} 90 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 660 0 0 {name=CCN model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 630 0 1 {name=l73 lab=ZN}
-C {devices/lab_pin.sym} 560 690 0 1 {name=l74 lab=OUTN}
-T {0.46 pF Miller, sets GBW} 650 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 660 0 0 {name=RSP1 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 630 0 1 {name=l75 lab=OUTP}
-C {devices/lab_pin.sym} 1120 690 0 1 {name=l76 lab=SP1}
-C {devices/lab_pin.sym} 1100 660 0 0 {name=l77 lab=VSS}
-T {CM sense, 100 kOhm per side keeps the output load light} 1210 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 660 0 0 {name=RSP2 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1680 630 0 1 {name=l78 lab=SP1}
-C {devices/lab_pin.sym} 1680 690 0 1 {name=l79 lab=SP2}
-C {devices/lab_pin.sym} 1660 660 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2240 660 0 0 {name=RSP3 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2240 630 0 1 {name=l81 lab=SP2}
-C {devices/lab_pin.sym} 2240 690 0 1 {name=l82 lab=SP3}
-C {devices/lab_pin.sym} 2220 660 0 0 {name=l83 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2800 660 0 0 {name=RSP4 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 630 0 1 {name=l84 lab=SP3}
-C {devices/lab_pin.sym} 2800 690 0 1 {name=l85 lab=SP4}
-C {devices/lab_pin.sym} 2780 660 0 0 {name=l86 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=RSP5 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 850 0 1 {name=l87 lab=SP4}
-C {devices/lab_pin.sym} 0 910 0 1 {name=l88 lab=SP5}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l89 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 560 880 0 0 {name=RSP6 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 850 0 1 {name=l90 lab=SP5}
-C {devices/lab_pin.sym} 560 910 0 1 {name=l91 lab=SP6}
-C {devices/lab_pin.sym} 540 880 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1120 880 0 0 {name=RSP7 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 850 0 1 {name=l93 lab=SP6}
-C {devices/lab_pin.sym} 1120 910 0 1 {name=l94 lab=SP7}
-C {devices/lab_pin.sym} 1100 880 0 0 {name=l95 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1680 880 0 0 {name=RSP8 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1680 850 0 1 {name=l96 lab=SP7}
-C {devices/lab_pin.sym} 1680 910 0 1 {name=l97 lab=SP8}
-C {devices/lab_pin.sym} 1660 880 0 0 {name=l98 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2240 880 0 0 {name=RSP9 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2240 850 0 1 {name=l99 lab=SP8}
-C {devices/lab_pin.sym} 2240 910 0 1 {name=l100 lab=SP9}
-C {devices/lab_pin.sym} 2220 880 0 0 {name=l101 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2800 880 0 0 {name=RSP10 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 850 0 1 {name=l102 lab=SP9}
-C {devices/lab_pin.sym} 2800 910 0 1 {name=l103 lab=CMS}
-C {devices/lab_pin.sym} 2780 880 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=CSP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1070 0 1 {name=l105 lab=OUTP}
-C {devices/lab_pin.sym} 0 1130 0 1 {name=l106 lab=CMS}
-T {0.2 pF across the sense string against the MC1 gate pole} 90 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 1100 0 0 {name=RSN1 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 1070 0 1 {name=l107 lab=OUTN}
-C {devices/lab_pin.sym} 560 1130 0 1 {name=l108 lab=SN1}
-C {devices/lab_pin.sym} 540 1100 0 0 {name=l109 lab=VSS}
-T {CM sense, 100 kOhm per side keeps the output load light} 650 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 1100 0 0 {name=RSN2 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 1070 0 1 {name=l110 lab=SN1}
-C {devices/lab_pin.sym} 1120 1130 0 1 {name=l111 lab=SN2}
-C {devices/lab_pin.sym} 1100 1100 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1680 1100 0 0 {name=RSN3 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1680 1070 0 1 {name=l113 lab=SN2}
-C {devices/lab_pin.sym} 1680 1130 0 1 {name=l114 lab=SN3}
-C {devices/lab_pin.sym} 1660 1100 0 0 {name=l115 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2240 1100 0 0 {name=RSN4 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2240 1070 0 1 {name=l116 lab=SN3}
-C {devices/lab_pin.sym} 2240 1130 0 1 {name=l117 lab=SN4}
-C {devices/lab_pin.sym} 2220 1100 0 0 {name=l118 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2800 1100 0 0 {name=RSN5 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 1070 0 1 {name=l119 lab=SN4}
-C {devices/lab_pin.sym} 2800 1130 0 1 {name=l120 lab=SN5}
-C {devices/lab_pin.sym} 2780 1100 0 0 {name=l121 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1320 0 0 {name=RSN6 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1290 0 1 {name=l122 lab=SN5}
-C {devices/lab_pin.sym} 0 1350 0 1 {name=l123 lab=SN6}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l124 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 560 1320 0 0 {name=RSN7 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 1290 0 1 {name=l125 lab=SN6}
-C {devices/lab_pin.sym} 560 1350 0 1 {name=l126 lab=SN7}
-C {devices/lab_pin.sym} 540 1320 0 0 {name=l127 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1120 1320 0 0 {name=RSN8 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 1290 0 1 {name=l128 lab=SN7}
-C {devices/lab_pin.sym} 1120 1350 0 1 {name=l129 lab=SN8}
-C {devices/lab_pin.sym} 1100 1320 0 0 {name=l130 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1680 1320 0 0 {name=RSN9 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1680 1290 0 1 {name=l131 lab=SN8}
-C {devices/lab_pin.sym} 1680 1350 0 1 {name=l132 lab=SN9}
-C {devices/lab_pin.sym} 1660 1320 0 0 {name=l133 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2240 1320 0 0 {name=RSN10 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2240 1290 0 1 {name=l134 lab=SN9}
-C {devices/lab_pin.sym} 2240 1350 0 1 {name=l135 lab=CMS}
-C {devices/lab_pin.sym} 2220 1320 0 0 {name=l136 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1320 0 0 {name=CSN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 1290 0 1 {name=l137 lab=OUTN}
-C {devices/lab_pin.sym} 2800 1350 0 1 {name=l138 lab=CMS}
-T {0.2 pF across the sense string against the MC1 gate pole} 2890 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1540 0 0 {name=MC0 L=4 W=40 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l139 lab=VDD}
-C {devices/lab_pin.sym} -20 1540 0 0 {name=l140 lab=BP}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l141 lab=CTAIL}
-C {devices/lab_pin.sym} 20 1540 0 1 {name=l142 lab=VDD}
-T {CMFB tail, 20 uA} 90 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1540 0 0 {name=MC1 L=0.35 W=40 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 1510 0 1 {name=l143 lab=CTAIL}
-C {devices/lab_pin.sym} 540 1540 0 0 {name=l144 lab=CMS}
-C {devices/lab_pin.sym} 580 1570 0 1 {name=l145 lab=CMC}
-C {devices/lab_pin.sym} 580 1540 0 1 {name=l146 lab=CTAIL}
-T {wide and short for low Vsg, keeps MC0 saturated at VCM = 0.81 V} 650 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1540 0 0 {name=MC2 L=0.35 W=40 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1140 1510 0 1 {name=l147 lab=CTAIL}
-C {devices/lab_pin.sym} 1100 1540 0 0 {name=l148 lab=VCM}
-C {devices/lab_pin.sym} 1140 1570 0 1 {name=l149 lab=CMD}
-C {devices/lab_pin.sym} 1140 1540 0 1 {name=l150 lab=CTAIL}
-T {wide and short for low Vsg, keeps MC0 saturated at VCM = 0.81 V} 1210 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1540 0 0 {name=MC3 L=2 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1510 0 1 {name=l151 lab=CMC}
-C {devices/lab_pin.sym} 1660 1540 0 0 {name=l152 lab=CMC}
-C {devices/lab_pin.sym} 1700 1570 0 1 {name=l153 lab=VSS}
-C {devices/lab_pin.sym} 1700 1540 0 1 {name=l154 lab=VSS}
-T {CMFB diode, 10 uA} 1770 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1540 0 0 {name=MC4 L=2 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 1510 0 1 {name=l155 lab=CMD}
-C {devices/lab_pin.sym} 2220 1540 0 0 {name=l156 lab=CMD}
-C {devices/lab_pin.sym} 2260 1570 0 1 {name=l157 lab=VSS}
-C {devices/lab_pin.sym} 2260 1540 0 1 {name=l158 lab=VSS}
-T {CMFB diode, 10 uA} 2330 1500 0 0 0.2 0.2 {}
+N -200 -600 100 -600 {}
+N 100 -600 120 -600 {}
+N 120 -600 340 -600 {}
+N 340 -600 360 -600 {}
+N 360 -600 980 -600 {}
+N 980 -600 1000 -600 {}
+N 1000 -600 1600 -600 {}
+N 1600 -600 1620 -600 {}
+N 1620 -600 2200 -600 {}
+N 2200 -600 2220 -600 {}
+N 2220 -600 3000 -600 {}
+N 3000 -600 3020 -600 {}
+N 3020 -600 3240 -600 {}
+N -200 560 -120 560 {}
+N -120 560 -100 560 {}
+N -100 560 100 560 {}
+N 100 560 120 560 {}
+N 120 560 340 560 {}
+N 340 560 360 560 {}
+N 360 560 980 560 {}
+N 980 560 1000 560 {}
+N 1000 560 1240 560 {}
+N 1240 560 1260 560 {}
+N 1260 560 1400 560 {}
+N 1400 560 1420 560 {}
+N 1420 560 1780 560 {}
+N 1780 560 1800 560 {}
+N 1800 560 1940 560 {}
+N 1940 560 1960 560 {}
+N 1960 560 2200 560 {}
+N 2200 560 2220 560 {}
+N 2220 560 2900 560 {}
+N 2900 560 2920 560 {}
+N 2920 560 3080 560 {}
+N 3080 560 3100 560 {}
+N 3100 560 3240 560 {}
+N -100 430 -100 560 {}
+N -100 400 -120 400 {}
+N -120 400 -120 560 {}
+N 100 430 100 560 {}
+N 100 400 120 400 {}
+N 120 400 120 560 {}
+N 340 430 340 560 {}
+N 340 400 360 400 {}
+N 360 400 360 560 {}
+N 100 -530 100 -600 {}
+N 100 -500 120 -500 {}
+N 120 -500 120 -600 {}
+N 340 -530 340 -600 {}
+N 340 -500 360 -500 {}
+N 360 -500 360 -600 {}
+N -200 320 -100 320 {}
+N -100 320 0 320 {}
+N 0 320 0 400 {}
+N -100 320 -100 370 {}
+N -60 400 0 400 {}
+N 0 400 60 400 {}
+N 60 -500 60 -440 {}
+N 60 -440 100 -440 {}
+N 100 -470 100 -440 {}
+N 100 -440 100 370 {}
+N 300 -500 300 -440 {}
+N 300 -440 340 -440 {}
+N 340 -470 340 -440 {}
+N 340 -440 340 370 {}
+N 1000 -430 800 -430 {}
+N 800 -430 680 -430 {}
+N 800 -370 800 -350 {}
+N 800 -290 800 -270 {}
+N 800 -210 800 -190 {}
+N 800 -130 800 -110 {}
+N 800 -50 800 -30 {}
+N 800 30 800 50 {}
+N 800 110 800 130 {}
+N 800 190 800 210 {}
+N 800 270 800 290 {}
+N 680 -430 680 -70 {}
+N 680 -10 680 400 {}
+N 680 400 800 400 {}
+N 800 350 800 400 {}
+N 600 -430 680 -430 {}
+N 2200 -430 2400 -430 {}
+N 2400 -430 2520 -430 {}
+N 2400 -370 2400 -350 {}
+N 2400 -290 2400 -270 {}
+N 2400 -210 2400 -190 {}
+N 2400 -130 2400 -110 {}
+N 2400 -50 2400 -30 {}
+N 2400 30 2400 50 {}
+N 2400 110 2400 130 {}
+N 2400 190 2400 210 {}
+N 2400 270 2400 290 {}
+N 2520 -430 2520 -70 {}
+N 2520 -10 2520 400 {}
+N 2520 400 2400 400 {}
+N 2400 350 2400 400 {}
+N 2520 -430 2600 -430 {}
+N 1000 -530 1000 -600 {}
+N 1000 -500 980 -500 {}
+N 980 -500 980 -600 {}
+N 1000 430 1000 560 {}
+N 1000 400 980 400 {}
+N 980 400 980 560 {}
+N 1000 -470 1000 -430 {}
+N 1000 -430 1000 -30 {}
+N 1000 -30 1000 370 {}
+N 1000 -30 1120 -30 {}
+N 1120 30 1120 90 {}
+N 1240 430 1240 560 {}
+N 1240 400 1260 400 {}
+N 1260 400 1260 560 {}
+N 1400 430 1400 560 {}
+N 1400 400 1420 400 {}
+N 1420 400 1420 560 {}
+N 1040 400 1060 400 {}
+N 1060 400 1060 260 {}
+N 1060 260 1120 260 {}
+N 1120 260 1240 260 {}
+N 1240 260 1400 260 {}
+N 1120 150 1120 260 {}
+N 1240 370 1240 260 {}
+N 1400 -230 1400 260 {}
+N 1400 260 1400 370 {}
+N 1400 -290 1400 -340 {}
+N 1400 -260 1420 -260 {}
+N 1420 -260 1420 -340 {}
+N 1360 -260 1280 -260 {}
+N 2200 -530 2200 -600 {}
+N 2200 -500 2220 -500 {}
+N 2220 -500 2220 -600 {}
+N 2200 430 2200 560 {}
+N 2200 400 2220 400 {}
+N 2220 400 2220 560 {}
+N 2200 -470 2200 -430 {}
+N 2200 -430 2200 -30 {}
+N 2200 -30 2200 370 {}
+N 2200 -30 2080 -30 {}
+N 2080 30 2080 90 {}
+N 1960 430 1960 560 {}
+N 1960 400 1940 400 {}
+N 1940 400 1940 560 {}
+N 1800 430 1800 560 {}
+N 1800 400 1780 400 {}
+N 1780 400 1780 560 {}
+N 2160 400 2140 400 {}
+N 2140 400 2140 260 {}
+N 2140 260 2080 260 {}
+N 2080 260 1960 260 {}
+N 1960 260 1800 260 {}
+N 2080 150 2080 260 {}
+N 1960 370 1960 260 {}
+N 1800 -230 1800 260 {}
+N 1800 260 1800 370 {}
+N 1800 -290 1800 -340 {}
+N 1800 -260 1780 -260 {}
+N 1780 -260 1780 -340 {}
+N 1840 -260 1920 -260 {}
+N 1600 -530 1600 -600 {}
+N 1600 -500 1620 -500 {}
+N 1620 -500 1620 -600 {}
+N 1600 -470 1600 -340 {}
+N 1400 -340 1420 -340 {}
+N 1420 -340 1600 -340 {}
+N 1600 -340 1780 -340 {}
+N 1780 -340 1800 -340 {}
+N 3000 -530 3000 -600 {}
+N 3000 -500 3020 -500 {}
+N 3020 -500 3020 -600 {}
+N 3000 -470 3000 -340 {}
+N 2900 -340 2920 -340 {}
+N 2920 -340 3000 -340 {}
+N 3000 -340 3080 -340 {}
+N 3080 -340 3100 -340 {}
+N 2900 -290 2900 -340 {}
+N 3100 -290 3100 -340 {}
+N 2900 -260 2920 -260 {}
+N 2920 -260 2920 -340 {}
+N 3100 -260 3080 -260 {}
+N 3080 -260 3080 -340 {}
+N 2860 -260 2800 -260 {}
+N 3140 -260 3220 -260 {}
+N 2900 430 2900 560 {}
+N 2900 400 2920 400 {}
+N 2920 400 2920 560 {}
+N 3100 430 3100 560 {}
+N 3100 400 3080 400 {}
+N 3080 400 3080 560 {}
+N 2860 400 2860 320 {}
+N 2860 320 2900 320 {}
+N 2900 -230 2900 320 {}
+N 2900 320 2900 370 {}
+N 3140 400 3140 320 {}
+N 3140 320 3100 320 {}
+N 3100 -230 3100 320 {}
+N 3100 320 3100 370 {}
+C {devices/iopin.sym} -200 -600 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 560 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} 1280 -260 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} 1920 -260 0 1 {name=p4 lab=INN}
+C {devices/opin.sym} 600 -430 0 1 {name=p5 lab=OUTP}
+C {devices/opin.sym} 2600 -430 0 0 {name=p6 lab=OUTN}
+C {devices/ipin.sym} 3220 -260 0 1 {name=p7 lab=VCM}
+C {devices/ipin.sym} -200 320 0 0 {name=p8 lab=IBN}
+C {sky130_fd_pr/nfet_01v8.sym} -80 400 0 1 {name=MB1 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 80 400 0 0 {name=MB2 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -500 0 0 {name=MB3 L=4 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=MB4 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -500 0 0 {name=MB5 L=8 W=60 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -500 0 0 {name=MT L=8 W=480 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -260 0 0 {name=M1 L=1 W=560 nf=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 -260 0 1 {name=M2 L=1 W=560 nf=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 400 0 0 {name=M3 L=4 W=8 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 400 0 1 {name=M4 L=4 W=8 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 400 0 0 {name=M5 L=2 W=4 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 400 0 1 {name=M6 L=2 W=4 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 400 0 1 {name=M7 L=0.3 W=36 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 400 0 0 {name=M8 L=0.3 W=36 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 -500 0 1 {name=M9 L=4 W=280 nf=14 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 -500 0 0 {name=M10 L=4 W=280 nf=14 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1120 120 2 1 {name=RZP W=1.41 L=4.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 0 2 0 {name=CCP model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2080 120 2 0 {name=RZN W=1.41 L=4.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 0 2 0 {name=CCN model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 -400 0 0 {name=RSP1 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -320 0 0 {name=RSP2 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -240 0 0 {name=RSP3 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -160 0 0 {name=RSP4 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -80 0 0 {name=RSP5 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RSP6 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 80 0 0 {name=RSP7 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 160 0 0 {name=RSP8 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 240 0 0 {name=RSP9 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 320 0 0 {name=RSP10 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -40 0 0 {name=CSP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2400 -400 0 1 {name=RSN1 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -320 0 1 {name=RSN2 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -240 0 1 {name=RSN3 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -160 0 1 {name=RSN4 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -80 0 1 {name=RSN5 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 0 0 1 {name=RSN6 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 80 0 1 {name=RSN7 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 160 0 1 {name=RSN8 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 240 0 1 {name=RSN9 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 320 0 1 {name=RSN10 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 -40 0 0 {name=CSN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 -500 0 0 {name=MC0 L=8 W=120 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 -260 0 0 {name=MC1 L=0.35 W=80 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 -260 0 1 {name=MC2 L=0.35 W=80 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 400 0 0 {name=MC3 L=2 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 400 0 1 {name=MC4 L=2 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 400 0 0 {name=l1 lab=IBN}
+C {devices/lab_pin.sym} 60 -440 0 0 {name=l2 lab=BP}
+C {devices/lab_pin.sym} 300 -440 0 0 {name=l3 lab=BT}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l4 lab=VSS}
+C {devices/lab_pin.sym} 780 -320 0 0 {name=l5 lab=VSS}
+C {devices/lab_pin.sym} 780 -240 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 780 -160 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 780 -80 0 0 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l9 lab=VSS}
+C {devices/lab_pin.sym} 780 80 0 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 780 160 0 0 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 780 240 0 0 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} 780 320 0 0 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 800 400 0 1 {name=l14 lab=CMS}
+C {devices/lab_pin.sym} 2420 -400 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 2420 -320 0 1 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 2420 -240 0 1 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 2420 -160 0 1 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 2420 -80 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 2420 80 0 1 {name=l21 lab=VSS}
+C {devices/lab_pin.sym} 2420 160 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 2420 240 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 2420 320 0 1 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 2400 400 0 0 {name=l25 lab=CMS}
+C {devices/lab_pin.sym} 1040 -500 0 1 {name=l26 lab=BP}
+C {devices/lab_pin.sym} 1100 120 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1200 400 0 0 {name=l28 lab=CMC}
+C {devices/lab_pin.sym} 1360 400 0 0 {name=l29 lab=IBN}
+C {devices/lab_pin.sym} 2160 -500 0 0 {name=l30 lab=BP}
+C {devices/lab_pin.sym} 2100 120 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 2000 400 0 1 {name=l32 lab=CMC}
+C {devices/lab_pin.sym} 1840 400 0 1 {name=l33 lab=IBN}
+C {devices/lab_pin.sym} 1560 -500 0 0 {name=l34 lab=BT}
+C {devices/lab_pin.sym} 1600 -340 0 0 {name=l35 lab=TAIL}
+C {devices/lab_pin.sym} 1400 260 0 1 {name=l36 lab=N1P}
+C {devices/lab_pin.sym} 1800 260 0 0 {name=l37 lab=N1N}
+C {devices/lab_pin.sym} 2960 -500 0 0 {name=l38 lab=BT}
+C {devices/lab_pin.sym} 3000 -340 0 1 {name=l39 lab=CTAIL}
+C {devices/lab_pin.sym} 2800 -260 0 0 {name=l40 lab=CMS}
+C {devices/lab_pin.sym} 2860 320 0 0 {name=l41 lab=CMC}
+C {devices/lab_pin.sym} 3140 320 0 1 {name=l42 lab=CMD}
+T {First op-amp: two-stage Miller, lvt PMOS pair, resistive CM sense into a PMOS CMFB pair} 0 -760 0 0 0.5 0.5 {}
+T {IBN diode, 10 uA unit,} -50 460 0 1 0.2 0.2 {}
+T {long L to match the loads} -50 485 0 1 0.2 0.2 {}
+T {10 uA into the} 130 470 0 0 0.2 0.2 {}
+T {PMOS unit} 130 495 0 0 0.2 0.2 {}
+T {10 uA into the} 370 470 0 0 0.2 0.2 {}
+T {tail unit} 370 495 0 0 0.2 0.2 {}
+T {PMOS unit, lvt for} 130 -400 0 0 0.2 0.2 {}
+T {headroom at 1.62 V} 130 -375 0 0 0.2 0.2 {}
+T {tail unit, L=8 for} 370 -400 0 0 0.2 0.2 {}
+T {tail output resistance} 370 -375 0 0 0.2 0.2 {}
+T {CM sense, 10 units of} 660 -300 0 1 0.2 0.2 {}
+T {10 kOhm, 100 kOhm per side} 660 -275 0 1 0.2 0.2 {}
+T {keeps the output load light} 660 -250 0 1 0.2 0.2 {}
+T {0.2 pF across the} 660 100 0 1 0.2 0.2 {}
+T {sense string against} 660 125 0 1 0.2 0.2 {}
+T {the MC1 gate pole} 660 150 0 1 0.2 0.2 {}
+T {CM sense, 10 units of} 2540 -380 0 0 0.2 0.2 {}
+T {10 kOhm, 100 kOhm per side} 2540 -355 0 0 0.2 0.2 {}
+T {keeps the output load light} 2540 -330 0 0 0.2 0.2 {}
+T {0.2 pF across the} 2540 100 0 0 0.2 0.2 {}
+T {sense string against} 2540 125 0 0 0.2 0.2 {}
+T {the MC1 gate pole} 2540 150 0 0 0.2 0.2 {}
+T {140 uA, sets the} 1060 -440 0 0 0.2 0.2 {}
+T {output pole} 1060 -415 0 0 0.2 0.2 {}
+T {second stage; wide so that} 960 470 0 1 0.2 0.2 {}
+T {N1 leaves the pair saturated} 960 495 0 1 0.2 0.2 {}
+T {at ff, 85 C, 1.62 V} 960 520 0 1 0.2 0.2 {}
+T {0.46 pF Miller,} 1140 -110 0 0 0.2 0.2 {}
+T {sets GBW} 1140 -85 0 0 0.2 0.2 {}
+T {1.25 kOhm, puts the} 1140 170 0 0 0.2 0.2 {}
+T {Miller zero in the} 1140 195 0 0 0.2 0.2 {}
+T {left half plane} 1140 220 0 0 0.2 0.2 {}
+T {CMFB part of the load,} 1250 470 0 0 0.2 0.2 {}
+T {2 x MC3, small for a} 1250 495 0 0 0.2 0.2 {}
+T {fast CMC node} 1250 520 0 0 0.2 0.2 {}
+T {fixed half of the load,} 1410 470 0 0 0.2 0.2 {}
+T {20 uA, 32 um2 for offset} 1410 495 0 0 0.2 0.2 {}
+T {560 um2 each for} 1420 -200 0 0 0.2 0.2 {}
+T {0.75 mV offset sigma} 1420 -175 0 0 0.2 0.2 {}
+T {140 uA, sets the} 2140 -440 0 1 0.2 0.2 {}
+T {output pole} 2140 -415 0 1 0.2 0.2 {}
+T {second stage; wide so that} 2240 470 0 0 0.2 0.2 {}
+T {N1 leaves the pair saturated} 2240 495 0 0 0.2 0.2 {}
+T {at ff, 85 C, 1.62 V} 2240 520 0 0 0.2 0.2 {}
+T {0.46 pF Miller,} 2060 -110 0 1 0.2 0.2 {}
+T {sets GBW} 2060 -85 0 1 0.2 0.2 {}
+T {1.25 kOhm, puts the} 2060 170 0 1 0.2 0.2 {}
+T {Miller zero in the} 2060 195 0 1 0.2 0.2 {}
+T {left half plane} 2060 220 0 1 0.2 0.2 {}
+T {CMFB part of the load,} 1950 470 0 1 0.2 0.2 {}
+T {2 x MC3, small for a} 1950 495 0 1 0.2 0.2 {}
+T {fast CMC node} 1950 520 0 1 0.2 0.2 {}
+T {fixed half of the load,} 1790 470 0 1 0.2 0.2 {}
+T {20 uA, 32 um2 for offset} 1790 495 0 1 0.2 0.2 {}
+T {560 um2 each for} 1780 -200 0 1 0.2 0.2 {}
+T {0.75 mV offset sigma} 1780 -175 0 1 0.2 0.2 {}
+T {tail, 80 uA for about} 1630 -450 0 0 0.2 0.2 {}
+T {0.6 mS per input device} 1630 -425 0 0 0.2 0.2 {}
+T {CMFB tail, 20 uA, on BT: 0.16 V of V_DSAT} 3030 -450 0 0 0.2 0.2 {}
+T {at ss, -40 C where BP gives 0.19 V, so} 3030 -425 0 0 0.2 0.2 {}
+T {100 mV of margin holds with low R and C} 3030 -400 0 0 0.2 0.2 {}
+T {W=80 at L=0.35: VSG of 0.50 V} 2850 -200 0 1 0.2 0.2 {}
+T {at ss, -40 C keeps CTAIL} 2850 -175 0 1 0.2 0.2 {}
+T {low enough for MC0} 2850 -150 0 1 0.2 0.2 {}
+T {W=80 at L=0.35: VSG of 0.50 V} 3150 -200 0 0 0.2 0.2 {}
+T {at ss, -40 C keeps CTAIL} 3150 -175 0 0 0.2 0.2 {}
+T {low enough for MC0} 3150 -150 0 0 0.2 0.2 {}
+T {CMFB diode, 10 uA} 2840 470 0 1 0.2 0.2 {}
+T {CMFB diode, 10 uA} 3160 470 0 0 0.2 0.2 {}

@@ -1,0 +1,33 @@
+"""The verdict of the solver-setting study."""
+
+from ctdsm.convergence import REFERENCE, Point, verdict
+
+
+def points(cheap_cpu=100.0, dear_cpu=300.0, cheap_mean=0.05, cheap_errors=0):
+    found = []
+    for corner in ("tt", "slow"):
+        found.append(Point(REFERENCE, corner, 0.0, mean_pct=0.0, errors=0, cpu_s=5000.0))
+        found.append(Point("cheap", corner, 0.0, mean_pct=cheap_mean, errors=cheap_errors, cpu_s=cheap_cpu))
+        found.append(Point("dear", corner, 0.0, mean_pct=-0.1, errors=0, cpu_s=dear_cpu))
+    return found
+
+
+def test_cheapest_agreeing_setting_in_both_orders():
+    assert verdict(points())[1] == "cheap"
+    assert verdict(points(cheap_cpu=400.0))[1] == "dear"
+    assert verdict(list(reversed(points())))[1] == "cheap"
+
+
+def test_a_decision_error_or_a_distant_mean_disagrees():
+    assert verdict(points(cheap_errors=1))[1] == "dear"
+    assert verdict(points(cheap_mean=0.25))[1] == "dear"
+    assert verdict(points(cheap_mean=-0.25))[1] == "dear"
+    assert verdict(points(cheap_errors=1))[0]["cheap"] == (2, 2, 200.0)
+
+
+def test_a_failed_reference_lets_nothing_agree():
+    found = points()
+    found[0].note = "signoff sim failed"
+    assert verdict(found)[1] == "none"
+    found = [p for p in points() if p.setting != REFERENCE]
+    assert verdict(found)[1] == "none"

@@ -1,0 +1,75 @@
+"""Known answers of the offset and ladder headroom benches, from test copies of their decks."""
+
+import pytest
+from benchsim import ROOT, simulate
+
+
+def copied(deck):
+    return (ROOT / "benches" / deck).read_text().replace("../spice/", f"{ROOT}/spice/")
+
+
+def edited(deck, old, new):
+    text = copied(deck)
+    assert text.count(old) == 1, f"{old!r} is not in {deck} exactly once"
+    return text.replace(old, new)
+
+
+def test_comparator_offset_follows_a_known_input_shift(tmp_path):
+    """5 mV taken off INP raises the threshold by 5 mV, 5 mV taken off INN lowers it, 100 mV is out of range."""
+    def shifted(side, shift):
+        return edited("cmp_offset.sp", f"r{side} {side}_src {side} 4k",
+                      f"r{side} {side}_src {side}_shifted 4k\nvshift {side}_shifted {side} {shift}")
+    figures = simulate(tmp_path, {
+        "offset_inp_low": shifted("inp", "5m"),
+        "offset_inn_low": shifted("inn", "5m"),
+        "offset_far": shifted("inp", "100m"),
+    })
+
+    # the plain deck reads 0.02 mV at tt
+    raised, lowered = figures["offset_inp_low"]["offset_mv"], figures["offset_inn_low"]["offset_mv"]
+    assert raised == pytest.approx(5.0, abs=0.2)
+    assert lowered == pytest.approx(-5.0, abs=0.2)
+    assert raised - lowered == pytest.approx(10.0, abs=0.1)
+    assert "offset_mv" not in figures["offset_far"]
+
+
+def test_ladder_figures_follow_known_shifts(tmp_path):
+    """1 uA into the top of the string moves its midpoint by 1.5 steps of 2 kOhm; a source between iref and the
+    ladder takes a known voltage off one cascode, and the printed margin follows whichever side is smaller."""
+    ladder = "xladder vdd 0 vcm iladp oladn r0 rp1 rp2 rp3 rn1 rn2 rn3 ladder"
+    figures = simulate(tmp_path, {
+        "headroom_plain": copied("headroom.sp"),
+        "headroom_into_top": edited("headroom.sp", ladder, ladder + "\nitest 0 rp3 1u"),
+        "headroom_out_of_bottom": edited("headroom.sp", ladder, ladder + "\nitest rn3 0 1u"),
+        "headroom_top_low": edited("headroom.sp", ladder, ladder.replace(" iladp ", " ilp ") + "\nvtest ilp iladp 0.4"),
+        "headroom_bottom_high": edited("headroom.sp", ladder, ladder.replace(" oladn ", " iln ") + "\nvtest oladn iln 0.4"),
+    })
+    plain = figures["headroom_plain"]
+    assert figures["headroom_into_top"]["ladder_centre_mv"] - plain["ladder_centre_mv"] == pytest.approx(3.0, abs=0.3)
+    assert figures["headroom_out_of_bottom"]["ladder_centre_mv"] - plain["ladder_centre_mv"] == pytest.approx(-3.0, abs=0.3)
+
+    top_low = figures["headroom_top_low"]
+    assert top_low["ladder_top_margin_mv"] == pytest.approx(plain["ladder_top_margin_mv"] - 400, abs=30)
+    assert top_low["ladder_cascode_margin_mv"] == top_low["ladder_top_margin_mv"]
+    assert top_low["ladder_cascode_margin_mv"] < top_low["ladder_bottom_margin_mv"]
+
+    bottom_high = figures["headroom_bottom_high"]
+    assert bottom_high["ladder_bottom_margin_mv"] == pytest.approx(plain["ladder_bottom_margin_mv"] - 400, abs=30)
+    assert bottom_high["ladder_cascode_margin_mv"] == bottom_high["ladder_bottom_margin_mv"]
+    assert bottom_high["ladder_cascode_margin_mv"] < bottom_high["ladder_top_margin_mv"]
+
+
+def test_op_amp_offset_follows_a_known_input_shift(tmp_path):
+    """A source between the measured node and an op-amp input shows in full; with no bias the bench prints nothing."""
+    ota = "xota vdd 0 inp inn outp outn vcm ib1 ota"
+    figures = simulate(tmp_path, {
+        "ota_plain": copied("ota_offset.sp"),
+        "ota_inp_low": edited("ota_offset.sp", ota, ota.replace(" inp ", " inp_pin ") + "\nvtest inp inp_pin 5m"),
+        "ota_inn_low": edited("ota_offset.sp", ota, ota.replace(" inn ", " inn_pin ") + "\nvtest inn inn_pin 5m"),
+        "ota_unbiased": edited("ota_offset.sp", ota, ota.replace(" ib1 ", " ib_open ")),
+    })
+    plain = figures["ota_plain"]["offset_mv"]
+    assert abs(plain) < 0.1
+    assert figures["ota_inp_low"]["offset_mv"] - plain == pytest.approx(5.0, abs=0.1)
+    assert figures["ota_inn_low"]["offset_mv"] - plain == pytest.approx(-5.0, abs=0.1)
+    assert "offset_mv" not in figures["ota_unbiased"]

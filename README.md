@@ -20,32 +20,24 @@ peak SNDR over the whole RC spread and excess loop delay without trim.
 
 ## Results
 
-All transistor figures are from the schematic (no layout is drawn yet), in the run of
-`signoff run signoff/dsm.toml` that `make test` makes, at tt (1.8 V, 27 C), slow (ss, 1.62 V,
--40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low). Model figures are from
-`make coefficients`. Only `SIGNOFF PASS` is signed off, and this run ends in `SIGNOFF OPEN`:
-the rows marked open stand in `signoff/pending` with their reasons.
-
-| Row | Limit | tt | slow | fast | Source | State |
-|---|---|---|---|---|---|---|
-| S-figure of the chosen set | >= 1 | 1.251 | | | model, design pole at 60 MHz | not yet on the measured GBW (open) |
-| Peak SNDR | >= 57 dB | | | | model | model bench not built (open) |
-| DC code error, inputs -0.5, 0, +0.5 | ±1 % FS | 0.00, 5.14, 0.14 | 15.0, 9.43, 4.00 | 0.86, 0.00, -0.43 | schematic | missed at tt and slow (open) |
-| Longest end-code run, -6 dBFS tone | <= 2 cycles | 4 | | | schematic | missed (open) |
-| Power | <= 5 mW | 1.70 mW | 1.14 mW | 2.47 mW | schematic | met |
-| First op-amp GBW / PM at its load | >= 60 MHz / 60 deg | 105.6 / 65.1 | 86.7 / 71.3 | 129.0 / 58.1 | schematic | met at slow |
-| Input offset, 30 samples | ±5 mV at 3 sigma | 71.3 mV | | | schematic | missed (open) |
-| DAC unit sigma, 30 samples | <= 0.25 % | 0.106 % | 0.124 % | 0.113 % | schematic | met; extracted array not drawn |
-| Excess loop delay | 2.5 to 7.5 ns | 4.06 | 6.94 | 2.97 | schematic | met |
-| Bias start-up | <= 10 us | 0.61 | 0.72 | 0.54 | schematic | met |
-| Summing node time constant | <= 1 ns | 0.64 | 0.63 | 0.55 | schematic | met |
-| Summing node common mode vs VCM | ±20 mV | -0.73 | -0.07 | -1.51 | schematic | met |
-
-The end-code, DC and offset misses come with isolated all-ones codes in the loop runs, which
-a run with a tighter charge tolerance in ngspice did not show in the same window; the
-datasheet and the design failures document say what was run and what was not.
+@@RESULTS@@
 
 ![Output code and spectrum at tt](doc/tone_tt.png)
+
+## Simulation cost
+
+A loop run is a numerical experiment. The kit's flip-flops hold less charge than ngspice's
+default chgtol of 1e-14 C, so with the default step control the solver stepped over the delayed
+clock's edges and stored codes that no comparator had decided. Every loop bench includes
+`benches/solver.spice` (gear, chgtol = 1e-16), the cheapest setting that agreed code for code
+with a reference of reltol 1e-4, chgtol 1e-17 and a 0.1 ns step limit in the convergence
+study (`make convergence`, doc/convergence.rst). The readout counts a cycle as a decision error
+where a retimed bit moves anywhere but just after the delayed clock's edge, or where the code
+differs from the level that the summing node selected; own rows hold that count at zero in
+every loop run. The price is about 10 CPU seconds a clocked cycle with eight runs in parallel,
+so the loop benches run no more cycles than their rows need:
+
+@@COST@@
 
 ## How it was designed
 
@@ -76,14 +68,25 @@ at alpha = 0.2 V per unit with ELD units of 2/3 I_u. Every schematic cites these
 
 The circuit is two active-RC integrators on Miller two-stage op-amps with resistive CMFB, a
 resistor-network summing node, a 3-bit flash of StrongARM comparators on a res_high_po
-ladder, seven kit flip-flops on a clock delayed by an RC stage, and two NRZ current-steering
-DACs of seven thermometer units with PMOS common-mode return sources. The main DAC units are
-two L = 12 um devices in series for a 0.11 % unit sigma.
+ladder fed by lvt mirrors, seven kit flip-flops on a clock delayed by an RC stage, and two NRZ
+current-steering DACs of seven thermometer units with PMOS common-mode return sources. The main
+DAC units are two L = 12 um devices in series for a 0.11 % unit sigma, drawn as a
+common-centroid array with a ring of dummies (`layout/dac_array.tcl`, doc/dac_array.png) and
+simulated from its extracted layout in every loop run. A fast-charge cell (`dac_boost`) brings
+the DAC's bias nodes up while RST is high, so the modulator is ready 2 us after power-up.
+
+The offset bench reads the input-referred offset of the closed loop at zero input from a short
+window. The window's mean code is corrected for the first integrator's change of state, for the
+resonator's share (g times the mean of x2, which can hold an offset while the code idles in a
+two-level pattern) and for the quantizer-side offset, which reaches the output through NTF(1).
+The unit tests check the estimate on the model loop with known offsets at the first integrator
+and at the quantizer. `make offset-check` does the same on the transistor loop, with sources
+planted in copies of the top cell, and writes doc/offset_check.rst; it has not been run yet.
 
 ## Commands
 
 Both commands start from a fresh clone on a machine with the SKY130 kit in `$PDK_ROOT`,
-ngspice, xschem and the `signoff` tool.
+ngspice, xschem, Magic and the `signoff` tool.
 
 ```
 make run     # the modulator at typical with a -6 dBFS tone; writes doc/tone_tt.png
@@ -94,8 +97,16 @@ make test    # unit tests, signoff run on every configuration, then the open ite
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which `make test` prints at the end.
 
-`make coefficients` repeats the coefficient search (a few minutes) and `make sizes` prints
-the circuit values derived from the coefficient file.
+Other targets, none of which CI runs:
+
+| Target | What it does |
+|---|---|
+| `make coefficients` | Repeats the coefficient search (a few minutes) |
+| `make sizes` | Prints the circuit values derived from the coefficient file |
+| `make convergence` | The solver-setting study of the loop benches, doc/convergence.rst (about an hour on 8 cores) |
+| `make crossings` | Each block's shortest benches at the crossings of the ranges, doc/crossings.rst |
+| `make offset-check` | Known offsets planted in the transistor loop and read back, doc/offset_check.rst (not run yet) |
+| `make layout`, `make picture` | The main DAC array's GDS in build/layout, and doc/dac_array.png |
 
 ## How the design is organised
 
@@ -106,6 +117,7 @@ the circuit values derived from the coefficient file.
 | `xschem/` | Leaf cells as xschem schematics |
 | `spice/` | Hand-written SPICE levels above the leaf cells, up to the top cell `dsm` |
 | `benches/` | ngspice testbenches |
-| `signoff/` | Sign-off configuration, the locked limits and the open items |
+| `layout/` | The Magic script that draws the main DAC array, and its picture script |
+| `signoff/` | Sign-off configurations (the modulator, and the drawn array), the locked limits and the open items |
 | `tests/` | Unit tests; `tests/cases` holds the project's own inputs, `tests/faults` the planted faults |
-| `doc/` | Design review, design failures and the datasheet |
+| `doc/` | Datasheet, design review, design failures, and the generated convergence and crossings records |
