@@ -46,7 +46,7 @@ def main():
     bottom.axvline(BAND_HZ, color="grey", ls="--", lw=0.8)
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_ylabel(f"dBFS (Hann, {cycles} points)")
-    figure.suptitle("Transistor loop (schematic), tt, -6 dBFS tone")
+    figure.suptitle("Transistor loop (schematic, DAC array extracted), tt, -6 dBFS tone at 390.6 kHz")
     figure.tight_layout()
     figure.savefig(arguments.png, dpi=80)
 

@@ -15,7 +15,127 @@ the extracted layout (capacitance only). The corners are tt (1.8 V, 27 C), slow 
 -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
 Mismatch figures are 30 fixed-seed samples.
 
-@@PARAMETERS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - DC code error at -0.5, 0, +0.5 of full scale (%, limit ±1)
+     - 0.57, 0.00, -0.43
+     - 0.57, 0.00, -0.43
+     - 0.57, 0.00, -0.71
+     - dc, 200 cycles
+   * - Decision errors in the dc runs (limit 0)
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - dc
+   * - Longest end-code run, -6 dBFS tone at 390.6 kHz (cycles, limit 2)
+     - 0
+     - 
+     - 
+     - tone, 128 cycles
+   * - Quantizer-input rms of that tone (dB of full scale)
+     - -7.72
+     - 
+     - 
+     - tone
+   * - Input offset, 30 samples, mean ± 3 sigma (mV, limit ±5)
+     - -0.17 ± 4.27
+     - 
+     - 
+     - offset
+   * - Power (mW, limit 5 at tt)
+     - 1.70
+     - 1.15
+     - 2.46
+     - power
+   * - VCM against VDD/2 in the running loop (mV)
+     - -2.3
+     - 0.6
+     - -5.5
+     - power
+   * - Summing node common mode against VCM (mV)
+     - -0.45
+     - 0.34
+     - -1.30
+     - power
+   * - Ready after power-up (us, limit 2)
+     - 1.13
+     - 1.65
+     - 0.95
+     - powerup
+   * - First integrator loop: GBW (MHz), PM, CM PM (deg), DC gain (dB)
+     - 105.6, 65.1, 60.8, 59.8
+     - 86.6, 71.3, 63.8, 59.4
+     - 129.0, 58.1, 58.9, 59.3
+     - int1_loop
+   * - Second integrator loop: GBW (MHz), PM, CM PM (deg), DC gain (dB)
+     - 64.0, 75.7, 62.7, 59.0
+     - 55.5, 77.1, 65.2, 58.6
+     - 74.2, 74.0, 61.2, 58.7
+     - int2_loop
+   * - iref loop phase margin (deg)
+     - 62.9
+     - 68.3
+     - 57.8
+     - iref_loop
+   * - Bias start-up to 95 % (us)
+     - 0.61
+     - 0.72
+     - 0.54
+     - startup
+   * - Tail margin of the input pairs, int1 / int2 (mV)
+     - 457 / 415
+     - 238 / 196
+     - 639 / 598
+     - headroom
+   * - Tail margin of the CMFB pairs, int1 / int2 (mV)
+     - 421 / 421
+     - 184 / 185
+     - 616 / 615
+     - headroom
+   * - Ladder cascode margin (mV) / string centre against VCM (mV)
+     - 600 / -0.14
+     - 345 / -0.24
+     - 744 / -0.02
+     - headroom
+   * - Excess loop delay, CLK to DAC current at 50 % (ns)
+     - 4.06
+     - 6.86
+     - 2.97
+     - eld
+   * - Summing node time constant (ns)
+     - 0.64
+     - 0.70
+     - 0.55
+     - node_tau
+   * - Lowest unit drain during a DAC update (mV, limit 300)
+     - 409
+     - 389
+     - 415
+     - dac_step
+   * - Main DAC unit sigma, 30 samples, extracted array (%)
+     - 0.130
+     - 0.157
+     - 0.114
+     - dac_match
+   * - Comparator offset sigma at the summing node, 30 samples (mV)
+     - 4.74
+     - 
+     - 
+     - cmp_offset
+   * - First op-amp offset sigma, 30 samples (mV)
+     - 0.77
+     - 
+     - 
+     - ota_offset
+
+The peak SNDR and the S-figure at the measured GBW come from the error model, which is not built
+yet; the S-figure of 1.251 above is the coefficient search's at the 60 MHz design pole.
 
 Output code and spectrum of the transistor loop at tt with a -6 dBFS tone (``make run``):
 
@@ -137,9 +257,28 @@ devices, 9 ports). Extraction adds 18 to 30 fF on each unit output and 437 fF on
    * - Unit sigma, 30 samples (%)
      - Schematic
      - Extracted
-@@ARRAY@@
+   * - tt
+     - 0.094
+     - 0.130
+   * - slow
+     - 0.113
+     - 0.157
+   * - fast
+     - 0.083
+     - 0.114
 
-Results against the specification
-----------------------------------
+The extracted array draws four fingers a unit and 40 dummy fingers, so the same seed draws
+other numbers than on the schematic. At 100 samples and tt, with an earlier form of the bench
+that also held the steering switches, the two read 0.115 and 0.124 %, so most of the
+difference is sampling.
 
-@@RESULTS@@
+Open items
+----------
+
+The rows that the specification gives the model (peak SNDR at the worst corner of the box, the
+S-figure at the measured GBW and the model's agreement with the transistors) and the rows of
+the output logic are open, because neither is built yet; signoff/pending lists them. Every
+transistor row above meets its limit at the corners it names. The crossings of the ranges
+(doc/crossings.rst) meet every row too, apart from the first op-amp's phase margin at ff, 85 C
+and 1.62 V (58.4 degrees), which the specification states at the slow corner only and which
+keeps the 45 degrees of the integrator's stability row there.

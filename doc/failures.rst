@@ -155,6 +155,17 @@ Whole loop
   every 0.1 ns from 1.9 to 7.9 ns after each clock edge, with trtol = 3, still left 4 decision
   errors in 44 cycles at tt and cost as much as chgtol = 1e-16. The flops also fail at the
   falling edge. Dropped.
+* **The 200-cycle dc runs were stopped by the bench time limit.** At chgtol = 1e-16 a dc run
+  takes about 45 minutes of wall time while eight run in parallel, over signoff's default of
+  30 minutes, so every dc run of the first whole sign-off ended without a record. Fix:
+  ``minutes = 90`` on the dc and tone benches.
+* **The test set no longer fits CI's 60 minutes.** With the settings that the flip-flops need,
+  a clocked cycle of the whole loop costs about 10 CPU seconds with eight runs in parallel,
+  and the rows need about 3,000 such cycles (nine dc runs of 200, thirty offset samples, the
+  tone and three power runs). The windows were cut to what each row needs (5 settling cycles,
+  16 measured offset cycles, a 128-cycle tone at 390.6 kHz), the power-up to 1.75 us before
+  the clock, and ``make signoff`` runs 12 simulations at a time so that the dc runs start
+  together. That is still not enough; the time is recorded in the README.
 * **Summing node time constant of 1.12 ns** with a 4.05 kOhm node (ELD units of 0.4 I_u). The
   seven comparators, with their kickback dummies, load each side with about 200 fF. Fix: ELD
   units of 2/3 I_u and a 2.43 kOhm node, 0.64 ns.

@@ -20,7 +20,39 @@ peak SNDR over the whole RC spread and excess loop delay without trim.
 
 ## Results
 
-@@RESULTS@@
+All figures are from transistors unless marked model: the schematic of every block, with the
+main DAC's unit array as its extracted layout (capacitance only). They come from `signoff sim`
+runs of each bench at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast
+(ff, 1.98 V, 85 C, res and cap low), with the decks, corners and seeds that `signoff run
+signoff/dsm.toml` uses; the offset, tone and DAC-matching figures come from a `signoff run` of
+the same configuration whose dc runs were stopped by the bench time limit that has since been
+raised. A whole `signoff run` of the modulator with these settings has not been completed yet.
+Only `SIGNOFF PASS` is signed off. Every transistor row below is met, and the rows left open
+are the model's and the logic's (`signoff/pending`), so the modulator's run should end in
+`SIGNOFF OPEN`. The drawn array's own configuration, `signoff/dac_array.toml`, ends in
+`SIGNOFF PASS`.
+
+| Row | Limit | tt | slow | fast | State |
+|---|---|---|---|---|---|
+| Peak SNDR (model) | >= 57 dB | | | | model not built (open) |
+| S-figure (model) | >= 1 | 1.251 at the 60 MHz design pole | | | not yet at the measured GBW and its gain loss (open) |
+| DC code error at -0.5, 0, +0.5 of full scale | ±1 % FS | 0.57, 0.00, -0.43 | 0.57, 0.00, -0.43 | 0.57, 0.00, -0.71 | met |
+| Decision errors in the dc runs | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
+| Longest end-code run, -6 dBFS tone | <= 2 cycles | 0 (no decision error) | | | met |
+| Input offset, 30 samples, mean ± 3 sigma | ±5 mV | -0.17 ± 4.27 mV (no decision error) | | | met |
+| Power | <= 5 mW | 1.70 mW | 1.15 mW | 2.46 mW | met |
+| First op-amp GBW / PM at its load | >= 60 MHz / 60 deg | 105.6 / 65.1 | 86.6 / 71.3 | 129.0 / 58.1 | met at slow |
+| DAC unit sigma, 30 samples, extracted array | <= 0.25 % | 0.130 % | 0.157 % | 0.114 % | met |
+| Ready after power-up (own row) | <= 2 us | 1.13 | 1.65 | 0.95 | met |
+| Excess loop delay (own row) | 2.5 to 7.5 ns | 4.06 | 6.86 | 2.97 | met |
+| VCM against VDD/2 in the running loop (own row) | ±10 mV | -2.3 | 0.6 | -5.5 | met |
+| Ladder cascode margin / centre (own rows) | >= 100 mV / ±3 mV | 600 / -0.14 | 345 / -0.24 | 744 / -0.02 | met |
+| Comparator offset sigma at the node, 30 samples (own row) | <= 5.71 mV | 4.74 mV | | | met |
+| First op-amp offset sigma, 30 samples (own row) | <= 0.8 mV | 0.77 mV | | | met |
+
+Every other row of `signoff/dsm.toml` (stability of each loop, start-up, tail margins, node
+common mode and time constant, the DAC unit drain during updates) is met at all three corners;
+the datasheet lists them.
 
 ![Output code and spectrum at tt](doc/tone_tt.png)
 
@@ -37,7 +69,19 @@ differs from the level that the summing node selected; own rows hold that count 
 every loop run. The price is about 10 CPU seconds a clocked cycle with eight runs in parallel,
 so the loop benches run no more cycles than their rows need:
 
-@@COST@@
+| Bench | Runs | Clocked cycles a run | Minutes a run |
+|---|---|---|---|
+| dc | 9 (three inputs at three corners) | 207 | 45 to 48 |
+| offset | 30 mismatch samples at tt | 21 | 7 |
+| tone | 1 at tt | 135 | 35 |
+| power | 3 | 25 | 10 |
+
+Minutes are wall time of one run while eight ran in parallel on this 8-core machine, each run
+also spending 1.75 us before the clock starts (3,500 steps at the 0.5 ns step limit). From these
+run times, with the block benches, the mismatch runs and the two planted faults, `make test` is
+estimated at about 95 minutes on 8 cores (not yet timed end to end), over the 60
+minutes that CI is allowed; `make signoff` runs 12
+simulations at a time so that the nine dc runs start together.
 
 ## How it was designed
 
