@@ -147,10 +147,11 @@ Whole loop
   control is blind to them. Fix: every loop bench includes benches/solver.spice (gear,
   chgtol = 1e-16), chosen by the convergence study, and the readout counts decision errors.
 * **Cheaper solver settings stored wrong codes too** (doc/convergence.rst, 40-cycle windows at
-  tt and slow, zero and -0.5 input). trtol = 3 gave 11 to 17 cycles with decision errors in
+  tt and slow, zero and -0.5 input). trtol = 3 gave 12 to 17 cycles with decision errors in
   40, the trapezoidal rule gave 5 to 20 even at chgtol = 1e-16, and gear at chgtol = 3e-16 gave
-  7 and 2 at tt. Only gear at chgtol = 1e-16 matched the reference (reltol 1e-4, chgtol 1e-17,
-  0.1 ns step limit) code for code, at about 10 CPU seconds a cycle on a loaded machine.
+  7 and 2 at tt. Only gear at chgtol = 1e-16 agreed with the reference (reltol 1e-4, chgtol 1e-17,
+  0.1 ns step limit): the same codes at three of the four points and long-run means within
+  0.19 %, at about 10 CPU seconds a clocked cycle on a loaded machine.
 * **A breakpoint train around the delayed clock's rising edge did not help.** Forced time points
   every 0.1 ns from 1.9 to 7.9 ns after each clock edge, with trtol = 3, still left 4 decision
   errors in 44 cycles at tt and cost as much as chgtol = 1e-16. The flops also fail at the

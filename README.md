@@ -61,8 +61,8 @@ the datasheet lists them.
 A loop run is a numerical experiment. The kit's flip-flops hold less charge than ngspice's
 default chgtol of 1e-14 C, so with the default step control the solver stepped over the delayed
 clock's edges and stored codes that no comparator had decided. Every loop bench includes
-`benches/solver.spice` (gear, chgtol = 1e-16), the cheapest setting that agreed code for code
-with a reference of reltol 1e-4, chgtol 1e-17 and a 0.1 ns step limit in the convergence
+`benches/solver.spice` (gear, chgtol = 1e-16), the only setting that agreed (within 0.2 % of
+full scale, no decision error) with a reference of reltol 1e-4, chgtol 1e-17 and a 0.1 ns step limit in the convergence
 study (`make convergence`, doc/convergence.rst). The readout counts a cycle as a decision error
 where a retimed bit moves anywhere but just after the delayed clock's edge, or where the code
 differs from the level that the summing node selected; own rows hold that count at zero in
