@@ -121,8 +121,7 @@ def read_point(point):
 
 def measure(point, record):
     threshold = float(np.max(record["xdut.clkb"])) / 2
-    span = readout.window(record, readout.release(record, threshold), SETTLE + CYCLES, threshold)
-    span = readout.Window(span.edges[SETTLE:], span.ones[SETTLE:])
+    span = readout.settled_window(record, SETTLE, CYCLES, threshold)
     table = coefficients.read(ROOT / "design" / "coefficients.toml")
     offset = readout.loop_offset(record, span, table)
     # window mean corrected for the state change, minus the input

@@ -67,8 +67,7 @@ def main(argv=None):
             raise SystemExit(f"no record of case {name} (signoff sim status {status})")
         record = readout.read_named(found[0])
         threshold = float(max(record["xdut.clkb"])) / 2
-        span = readout.window(record, readout.release(record, threshold), convergence.SETTLE + convergence.CYCLES, threshold)
-        span = readout.Window(span.edges[convergence.SETTLE:], span.ones[convergence.SETTLE:])
+        span = readout.settled_window(record, convergence.SETTLE, convergence.CYCLES, threshold)
         offset = readout.loop_offset(record, span, table)
         planted = (input_side + loop["g"] * quantizer_side) / gain
         rows.append((name, planted, offset, readout.decision_errors(record, span, threshold)))

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .readout import Window, normalised, read_named, release, window  # noqa: E402
+from .readout import normalised, read_named, settled_window  # noqa: E402
 
 PERIOD = 50e-9
 BAND_HZ = 625e3
@@ -29,8 +29,7 @@ def main():
         raise SystemExit(f"no codes.txt under {arguments.folder}")
     record = read_named(found[0])
     threshold = arguments.vdd / 2
-    span = window(record, release(record, threshold), arguments.settle + arguments.cycles, threshold)
-    v = normalised(Window(span.edges[arguments.settle:], span.ones[arguments.settle:]).ones)
+    v = normalised(settled_window(record, arguments.settle, arguments.cycles, threshold).ones)
     cycles = len(v)
 
     taper = np.hanning(cycles)

@@ -95,6 +95,12 @@ def window(record, start, cycles, threshold):
     return Window(edges, np.sum(levels > threshold, axis=0))
 
 
+def settled_window(record, settle, cycles, threshold):
+    """The window of cycles that opens settle cycles after RST falls."""
+    span = window(record, release(record, threshold), settle + cycles, threshold)
+    return Window(span.edges[settle:], span.ones[settle:])
+
+
 def release(record, threshold):
     """When RST falls for the last time."""
     falls = crossings(record["time"], require(record, "rst")[0], threshold, -1)
@@ -127,15 +133,13 @@ def late_changes(record, edges, threshold, allowance=ALLOWANCE_S):
     """Cycles in which a retimed bit moves anywhere but within allowance after CLKD's rising edge."""
     time = record["time"]
     clkd = crossings(time, require(record, "xdut.clkd")[0], threshold, +1)
+    moves = np.concatenate([crossings(time, bit, threshold) for bit in require(record, *BITS)])
     flagged = np.zeros(len(edges) - 1, dtype=bool)
     for k in range(len(edges) - 1):
         loads = clkd[(clkd > edges[k]) & (clkd < edges[k + 1])]
-        for bit in require(record, *BITS):
-            for moment in crossings(time, bit, threshold):
-                if not edges[k] <= moment < edges[k + 1]:
-                    continue
-                if not any(load <= moment <= load + allowance for load in loads):
-                    flagged[k] = True
+        for moment in moves[(moves >= edges[k]) & (moves < edges[k + 1])]:
+            if not any(load <= moment <= load + allowance for load in loads):
+                flagged[k] = True
     return flagged
 
 
@@ -243,8 +247,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     threshold = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2.0
     record = read_named(folder / arguments.file)
-    span = window(record, release(record, threshold), arguments.settle + arguments.cycles, threshold)
-    span = Window(span.edges[arguments.settle:], span.ones[arguments.settle:])
+    span = settled_window(record, arguments.settle, arguments.cycles, threshold)
 
     if arguments.figure == "dc":
         if arguments.input is None:
