@@ -1,5 +1,8 @@
 DAC operating point: unit and return currents, saturation margins, common-mode balance
 
+* The margins probe devices by their schematic names, which the extracted array does not keep:
+* run this design bench with signoff sim --schematic. No row uses it.
+
 * supplies, one per cell for its current
 vdd vdd 0 {vdd}
 vddm vddmain 0 {vdd}

@@ -138,7 +138,7 @@ Whole loop
   follows the return sources' gate node (IRET), about 36 pF charged by I_u, and the unit gate
   node (24 pF), so the DAC was biased only 5 to 6 us after the supply ramp. The first fix held
   RST for 7 us, which cost every loop run 140 cycles. Fix: the fast-charge cell ``dac_boost``
-  (see Power-up below); RST is now released at 2.5 us.
+  (see Power-up above); RST is now released at 2 us.
 * **Rare all-ones codes in the loop runs** (a code of 7 with the quantizer input near zero,
   then a full-scale kick). The comparators had decided right; ngspice had stepped across the
   delayed clock's edges and the retime flops settled into a state that their inputs never had,
@@ -151,7 +151,7 @@ Whole loop
   40, the trapezoidal rule gave 5 to 20 even at chgtol = 1e-16, and gear at chgtol = 3e-16 gave
   7 and 2 at tt. Only gear at chgtol = 1e-16 agreed with the reference (reltol 1e-4, chgtol 1e-17,
   0.1 ns step limit): the same codes at three of the four points and long-run means within
-  0.19 %, at about 10 CPU seconds a clocked cycle on a loaded machine.
+  0.19 %, at about 5.4 CPU seconds a clocked cycle with eight runs in parallel.
 * **A breakpoint train around the delayed clock's rising edge did not help.** Forced time points
   every 0.1 ns from 1.9 to 7.9 ns after each clock edge, with trtol = 3, still left 4 decision
   errors in 44 cycles at tt and cost as much as chgtol = 1e-16. The flops also fail at the
@@ -160,13 +160,26 @@ Whole loop
   takes about 45 minutes of wall time while eight run in parallel, over signoff's default of
   30 minutes, so every dc run of the first whole sign-off ended without a record. Fix:
   ``minutes = 90`` on the dc and tone benches.
-* **The test set no longer fits CI's 60 minutes.** With the settings that the flip-flops need,
-  a clocked cycle of the whole loop costs about 10 CPU seconds with eight runs in parallel,
-  and the rows need about 3,000 such cycles (nine dc runs of 200, thirty offset samples, the
-  tone and three power runs). The windows were cut to what each row needs (5 settling cycles,
-  16 measured offset cycles, a 128-cycle tone at 390.6 kHz), the power-up to 1.75 us before
-  the clock, and ``make signoff`` runs 12 simulations at a time so that the dc runs start
-  together. That is still not enough; the time is recorded in the README.
+* **The test set was estimated at 95 minutes, over CI's 60.** The estimate took about 10 CPU
+  seconds a clocked cycle, read while other simulations shared the machine, and the rows need
+  about 3,000 such cycles (nine dc runs of 200, thirty offset samples, the tone and three power
+  runs). The windows were cut to what each row needs (5 settling cycles, 16 measured offset
+  cycles, a 128-cycle tone at 390.6 kHz), the power-up to 1.75 us before the clock, and
+  ``make signoff`` runs 12 simulations at a time so that the dc runs start together. Measured
+  on a clean clone with nothing else running, a clocked cycle costs about 5.4 CPU seconds with
+  eight runs in parallel, and ``.ci/run`` took 47 minutes.
+* **Loop runs from the operating point did not start at fast.** To save the 24 CPU seconds of
+  the supply ramp in each of the 43 loop runs, a harness with the supply at its value from the
+  start, RST high and the clock from 0.1 us was tried on 20-cycle windows. At tt (three inputs)
+  and slow (two inputs; the third run was stopped) it gave no decision error, and at tt and -0.5
+  the same mean code as from the ramp; at fast the code stayed at 3 with y near
+  -0.65, 20 decision errors in 20 cycles, while the clocks ran. The cause was not found (the
+  operating point may hold a latch at its balanced point, which a noiseless transient keeps).
+  The harness keeps the supply ramp.
+* **Listing the loop benches' file first did not start the dc runs first.** signoff starts
+  the benches in the order of the rows that name them; a configuration file of the loop rows,
+  listed before the locked limits, still left the tone and the offset samples first, and was
+  dropped.
 * **Summing node time constant of 1.12 ns** with a 4.05 kOhm node (ELD units of 0.4 I_u). The
   seven comparators, with their kickback dummies, load each side with about 200 fF. Fix: ELD
   units of 2/3 I_u and a 2.43 kOhm node, 0.64 ns.

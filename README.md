@@ -21,16 +21,14 @@ peak SNDR over the whole RC spread and excess loop delay without trim.
 ## Results
 
 All figures are from transistors unless marked model: the schematic of every block, with the
-main DAC's unit array as its extracted layout (capacitance only). They come from `signoff sim`
-runs of each bench at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast
-(ff, 1.98 V, 85 C, res and cap low), with the decks, corners and seeds that `signoff run
-signoff/dsm.toml` uses; the offset, tone and DAC-matching figures come from a `signoff run` of
-the same configuration whose dc runs were stopped by the bench time limit that has since been
-raised. A whole `signoff run` of the modulator with these settings has not been completed yet.
-Only `SIGNOFF PASS` is signed off. Every transistor row below is met, and the rows left open
-are the model's and the logic's (`signoff/pending`), so the modulator's run should end in
-`SIGNOFF OPEN`. The drawn array's own configuration, `signoff/dac_array.toml`, ends in
-`SIGNOFF PASS`.
+main DAC's unit array as its extracted layout (capacitance only). They come from the `signoff
+run` of each configuration that `make test` makes, here the CI run (`.ci/run`) of a clean clone
+of this tree on 2026-12-21, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high)
+and fast (ff, 1.98 V, 85 C, res and cap low). Power at slow and fast is printed by the same
+run's power bench, which runs at every corner for the VCM rows. Only `SIGNOFF PASS` is signed
+off. Every transistor row below is met; the modulator's run ends in `SIGNOFF OPEN` because the
+rows of the model and the logic are not built yet (`signoff/pending`). The drawn array's own
+configuration, `signoff/dac_array.toml`, ends in `SIGNOFF PASS`.
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
@@ -66,22 +64,25 @@ full scale, no decision error) with a reference of reltol 1e-4, chgtol 1e-17 and
 study (`make convergence`, doc/convergence.rst). The readout counts a cycle as a decision error
 where a retimed bit moves anywhere but just after the delayed clock's edge, or where the code
 differs from the level that the summing node selected; own rows hold that count at zero in
-every loop run. The price is about 10 CPU seconds a clocked cycle with eight runs in parallel,
-so the loop benches run no more cycles than their rows need:
+every loop run. The price is about 5.4 CPU seconds a clocked cycle with eight runs in parallel:
+profile runs of the dc deck with a 20-cycle window (the 1.75 us start-up and 32 clocked
+cycles), at the three corners and three inputs, took 158 to 240 CPU seconds and 13,700 to
+16,100 time points each, and the start-up alone took 24 CPU seconds (1,933 time points). So the
+loop benches run no more cycles than their rows need:
 
-| Bench | Runs | Clocked cycles a run | Minutes a run |
+| Bench | Runs | Clocked cycles a run | Minutes a run in CI |
 |---|---|---|---|
-| dc | 9 (three inputs at three corners) | 207 | 45 to 48 |
-| offset | 30 mismatch samples at tt | 21 | 7 |
-| tone | 1 at tt | 135 | 35 |
-| power | 3 | 25 | 10 |
+| dc | 9 (three inputs at three corners) | 207 | 27 to 32 |
+| offset | 30 mismatch samples at tt | 21 | 4.2 to 5.5 |
+| tone | 1 at tt | 135 | 20 |
+| power | 3 | 25 | 4.7 to 6.2 |
 
-Minutes are wall time of one run while eight ran in parallel on this 8-core machine, each run
-also spending 1.75 us before the clock starts (3,500 steps at the 0.5 ns step limit). From these
-run times, with the block benches, the mismatch runs and the two planted faults, `make test` is
-estimated at about 95 minutes on 8 cores (not yet timed end to end), over the 60
-minutes that CI is allowed; `make signoff` runs 12
-simulations at a time so that the nine dc runs start together.
+Minutes are wall time of each run in the CI run above, with 12 simulations at a time on this
+8-core machine (`make signoff` runs `signoff run -j 12`). signoff starts the benches in the
+order of the rows that name them, so the tone and the offset samples start first and the dc
+runs 9.8 minutes later; the last dc run, at slow, ends 45.8 minutes after the start. The whole
+`.ci/run` took 2,834 s (47 minutes), of which the unit tests took 69 s, the modulator's
+specification check 2,748 s and the array's checks about 21 s.
 
 ## How it was designed
 
