@@ -167,7 +167,7 @@ Whole loop
   cycles, a 128-cycle tone at 390.6 kHz), the power-up to 1.75 us before the clock, and
   ``make signoff`` runs 12 simulations at a time so that the dc runs start together. Measured
   on a clean clone with nothing else running, a clocked cycle costs about 5.4 CPU seconds with
-  eight runs in parallel, and ``.ci/run`` took 47 minutes.
+  eight runs in parallel, and ``.ci/run`` took 47 and 48 minutes in two runs.
 * **Loop runs from the operating point did not start at fast.** To save the 24 CPU seconds of
   the supply ramp in each of the 43 loop runs, a harness with the supply at its value from the
   start, RST high and the clock from 0.1 us was tried on 20-cycle windows. At tt (three inputs)

@@ -72,17 +72,18 @@ loop benches run no more cycles than their rows need:
 
 | Bench | Runs | Clocked cycles a run | Minutes a run in CI |
 |---|---|---|---|
-| dc | 9 (three inputs at three corners) | 207 | 27 to 32 |
-| offset | 30 mismatch samples at tt | 21 | 4.2 to 5.5 |
-| tone | 1 at tt | 135 | 20 |
-| power | 3 | 25 | 4.7 to 6.2 |
+| dc | 9 (three inputs at three corners) | 207 | 27 to 31 |
+| offset | 30 mismatch samples at tt | 21 | 4.7 to 6.0 |
+| tone | 1 at tt | 135 | 22 |
+| power | 3 | 25 | 4.6 to 6.9 |
 
 Minutes are wall time of each run in the CI run above, with 12 simulations at a time on this
 8-core machine (`make signoff` runs `signoff run -j 12`). signoff starts the benches in the
 order of the rows that name them, so the tone and the offset samples start first and the dc
-runs 9.8 minutes later; the last dc run, at slow, ends 45.8 minutes after the start. The whole
-`.ci/run` took 2,834 s (47 minutes), of which the unit tests took 69 s, the modulator's
-specification check 2,748 s and the array's checks about 21 s.
+runs 11.3 minutes later; the last dc run, at slow, ends 46.4 minutes after the start. The whole
+`.ci/run` took 2,879 s (48 minutes), of which the unit tests took 78 s, the modulator's
+specification check 2,786 s and the array's checks about 15 s. An earlier clean-clone run of the
+same circuit and benches took 2,834 s and gave the same figures.
 
 ## How it was designed
 
