@@ -151,7 +151,8 @@ Whole loop
   40, the trapezoidal rule gave 5 to 20 even at chgtol = 1e-16, and gear at chgtol = 3e-16 gave
   7 and 2 at tt. Only gear at chgtol = 1e-16 agreed with the reference (reltol 1e-4, chgtol 1e-17,
   0.1 ns step limit): the same codes at three of the four points and long-run means within
-  0.19 %, at about 5.4 CPU seconds a clocked cycle with eight runs in parallel.
+  0.19 %, at 6.1 to 7.2 CPU seconds a simulated cycle in the study (start-up included) and
+  about 5.4 CPU seconds a clocked cycle in later profile runs, eight at a time.
 * **A breakpoint train around the delayed clock's rising edge did not help.** Forced time points
   every 0.1 ns from 1.9 to 7.9 ns after each clock edge, with trtol = 3, still left 4 decision
   errors in 44 cycles at tt and cost as much as chgtol = 1e-16. The flops also fail at the
@@ -161,8 +162,8 @@ Whole loop
   30 minutes, so every dc run of the first whole sign-off ended without a record. Fix:
   ``minutes = 90`` on the dc and tone benches.
 * **The test set was estimated at 95 minutes, over CI's 60.** The estimate took about 10 CPU
-  seconds a clocked cycle, read while other simulations shared the machine, and the rows need
-  about 3,000 such cycles (nine dc runs of 200, thirty offset samples, the tone and three power
+  seconds a clocked cycle, most likely read while other simulations shared the machine, and the
+  rows need about 2,700 such cycles (nine dc runs of 200, thirty offset samples, the tone and three power
   runs). The windows were cut to what each row needs (5 settling cycles, 16 measured offset
   cycles, a 128-cycle tone at 390.6 kHz), the power-up to 1.75 us before the clock, and
   ``make signoff`` runs 12 simulations at a time so that the dc runs start together. Measured
