@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlists coefficients sizes convergence crossings offset-check pytest signoff test run layout picture clean
+.PHONY: all netlists coefficients sizes convergence crossings offset-check records logic flow model curves pytest signoff test run layout picture clean
 
 all: netlists
 
@@ -39,6 +39,24 @@ crossings: netlists
 # known offsets planted at the first integrator and at the quantizer, read back by the readout
 offset-check: netlists
 	$(PYTHON) -m ctdsm.offset_check
+
+# code records of the model for the logic testbench (committed in tests/cases)
+records:
+	$(PYTHON) -m ctdsm.records
+
+# output logic: testbench and reset test in Icarus, then the stock OpenROAD flow
+logic:
+	tb/run.sh
+
+flow:
+	flow/run.sh build/flow
+
+# the error model at typical, with its block decks, and the datasheet curves from that run
+model: netlists layout
+	signoff sim signoff/dsm.toml model --corner tt
+
+curves: model
+	$(PYTHON) -m ctdsm.curves build/signoff/dsm.sim.model/spec doc/sndr_tt.png doc/ntf_box.png
 
 pytest: layout
 	$(PYTHON) -m pytest -q tests

@@ -32,11 +32,14 @@ vtoggle toggle 0 pulse(-1 1 26n 1n 1n 49n 100n)
 rnodep yp_drive yp 2.43k
 rnoden yn_drive yn 2.43k
 
-* 20 MHz clock with 0.2 ns edges through 50 ohm
-vclock clk_source 0 pulse(0 {vdd} 1u 0.2n 0.2n 24.8n 50n)
+* 20 MHz clock with 0.2 ns edges through 50 ohm, measured at its eleventh rising edge. The
+* model starts the clock at 50 ns and measures at the fifth edge, which reads 0.02 to 0.05 ns
+* off the 1 us start at the three corners.
+.param t_clock=1u t_edge={t_clock + 0.49u}
+vclock clk_source 0 pulse(0 {vdd} {t_clock} 0.2n 0.2n 24.8n 50n)
 rclock clk_source clk 50
 
-.tran 0.1n 1.56u
-.meas tran delay trig v(clk) val={vdd/2} td=1.49u rise=1 targ par('(i(vmeterp)-i(vmetern))*1e6') val=0 td=1.49u cross=1
+.tran 0.1n {t_edge + 70n}
+.meas tran delay trig v(clk) val={vdd/2} td={t_edge} rise=1 targ par('(i(vmeterp)-i(vmetern))*1e6') val=0 td={t_edge} cross=1
 .meas tran eld_ns param='delay*1e9'
 .end

@@ -20,8 +20,16 @@ xd_iladp iladp iladp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as
 
 * first integrator's outputs, its virtual grounds and the summing node
 vx1 x1 0 {vdd/2}
-rx1p x1 inp 100
-rx1n x1 inn 100
+bx1p x1p 0 v=v(x1)+0.5*v(servo)
+bx1n x1n 0 v=v(x1)-0.5*v(servo)
+rx1p x1p inp 100
+rx1n x1n inn 100
+* A very slow servo on the differential input holds the outputs centred against the op-amp's
+* offset, as the running loop does, so that a mismatch sample keeps the op-amp in its linear
+* range. Its loop gain is below 1e-7 from 10 Hz up, so it leaves every AC figure alone.
+gservo servo 0 outp outn 1n
+cservo servo 0 1
+rservo servo 0 1t
 vsum sum 0 {vdd/2}
 vvg1 vg1 0 {vdd/2-0.2}
 vreset reset_source 0 0
@@ -83,6 +91,11 @@ let opamp_db = db(ac1.opamp)
 meas ac dm_unity_hz when tdm_db=0 fall=last
 meas ac dm_unity_phase_deg find tdm_deg when tdm_db=0 fall=last
 meas ac dc_gain_db find opamp_db at=100
+* the op-amp's gain-bandwidth product at its load, read at 5 MHz on its -20 dB/decade slope
+* (its second pole bends the unity crossing lower); it sets the integrator's gain loss
+let opamp_mag = abs(ac1.opamp)
+meas ac opamp_gain_5mhz find opamp_mag at=5e6
+let opamp_gbw_mhz = opamp_gain_5mhz*5
 let gbw_mhz = dm_unity_hz/1e6
 let pm_deg = 180 + dm_unity_phase_deg
 * the phase starts near +90 degrees, so a crossing above 0 degrees means a
@@ -91,7 +104,7 @@ if pm_deg > 180
   echo "differential loop gain is not minimum phase at its crossover"
   let pm_deg = 0
 end
-print gbw_mhz pm_deg dc_gain_db
+print gbw_mhz pm_deg dc_gain_db opamp_gbw_mhz
 
 * common-mode loop of the op-amp: the CMFB pair is nearly unilateral, so the
 * product of the two node-to-node transfers is its loop gain

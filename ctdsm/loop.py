@@ -1,7 +1,7 @@
 """Continuous-time loop filters and their exact sampled-data noise transfer function.
 
 Time is normalised to the sampling period Ts. Each integrator is c/(s Ts) followed by a
-parasitic pole 1/(1 + s tp). The main DAC and the direct path are NRZ and switch tau after
+parasitic pole 1/(1 + s tp), and may leak at a rate set by its op-amp's DC gain. The main DAC and the direct path are NRZ and switch tau after
 the sampling edge, so at the sampling instant both still hold the previous code.
 """
 
@@ -27,7 +27,8 @@ class Loop:
     a: tuple = None
     b: float = 0.0
     tau: float = 0.0
-    tp: float = 0.0
+    tp: float = 0.0          # or one pole time for each integrator
+    leak: tuple = None       # each integrator's loss rate in 1/Ts: w' = in - leak w
 
     def __post_init__(self):
         orders = {"second_order": 2, "third_order": 3}
@@ -37,6 +38,10 @@ class Loop:
             raise ValueError(f"{self.topology} takes {orders[self.topology]} integrator coefficients")
         if self.a is None:
             object.__setattr__(self, "a", (1.0,) * len(self.c))
+        if self.leak is None:
+            object.__setattr__(self, "leak", (0.0,) * len(self.c))
+        if len(self.leak) != len(self.c):
+            raise ValueError("one leak rate for each integrator")
         if not 0.0 <= self.tau < 1.0:
             raise ValueError("the loop delay must lie within one sampling period")
 
@@ -66,12 +71,15 @@ def state_space(loop):
     """(A, Bu, Bv, Cx): x' = A x + Bu u + Bv v, and the loop filter's part of y is Cx x.
 
     The state holds each integrator's ideal output w and, behind the parasitic pole, its
-    output x: w' = in, x' = (w - x)/tp. With tp = 0 the pole is left out.
+    output x: w' = in - leak w, x' = (w - x)/tp. With tp = 0 the pole is left out.
     """
     coupling, from_input, from_dac = integrator_inputs(loop)
     n = loop.order
-    if loop.tp <= 0:
-        return coupling, from_input, -from_dac, np.asarray(loop.a, dtype=float)
+    poles = np.broadcast_to(np.asarray(loop.tp, dtype=float), (n,))
+    if np.any(poles > 0) and not np.all(poles > 0):
+        raise ValueError("either every integrator has a parasitic pole or none has")
+    if not np.all(poles > 0):
+        return coupling - np.diag(loop.leak), from_input, -from_dac, np.asarray(loop.a, dtype=float)
     size = 2 * n
     a = np.zeros((size, size))
     bu, bv, cx = np.zeros(size), np.zeros(size), np.zeros(size)
@@ -79,8 +87,9 @@ def state_space(loop):
         w, x = 2 * k, 2 * k + 1
         for j in range(n):
             a[w, 2 * j + 1] = coupling[k, j]
+        a[w, w] = -loop.leak[k]
         bu[w], bv[w] = from_input[k], -from_dac[k]
-        a[x, w], a[x, x] = 1.0 / loop.tp, -1.0 / loop.tp
+        a[x, w], a[x, x] = 1.0 / poles[k], -1.0 / poles[k]
         cx[x] = loop.a[k]
     return a, bu, bv, cx
 

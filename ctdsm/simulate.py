@@ -38,20 +38,27 @@ def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=N
     if amplitude:
         tone = np.linalg.solve(1j * omega * np.eye(size) - a, (np.exp(1j * omega) * np.eye(size) - phi) @ bu)
     units = np.ones(LEVELS) if weights is None else np.asarray(weights, dtype=float)
+    thresholds = np.arange(-3, 4) * 2.0 / LEVELS + (0.0 if offsets is None else np.asarray(offsets))
+    dac_levels = [(np.sum(units[:count]) - np.sum(units[count:])) / LEVELS for count in range(LEVELS + 1)]
+
+    # input at each sampling instant, and its drive of the state over the following cycle
+    steps = np.arange(cycles)
+    level = dc + (np.asarray(held, dtype=float)[:cycles] if held is not None else np.zeros(cycles))
+    u = level + amplitude * np.sin(omega * steps + phase)
+    drive = level[:, None] * held_u
+    if amplitude:
+        drive = drive + amplitude * np.imag(np.exp(1j * (omega * steps + phase))[:, None] * tone)
 
     state = np.zeros(size)
     previous_dac, previous_direct = 0.0, 0.0
-    v, y, x, ones = (np.zeros(cycles) for _ in range(4))
+    v, y, ones = (np.zeros(cycles) for _ in range(3))
     x = np.zeros((cycles, size))
     for n in range(cycles):
-        level = dc + (held[n] if held is not None else 0.0)
-        u = level + amplitude * np.sin(omega * n + phase)
-        y[n] = cx @ state - loop.d * previous_direct + loop.b * u
-        v[n], ones[n] = quantize(y[n], offsets)
-        count = int(ones[n])
-        dac = (np.sum(units[:count]) - np.sum(units[count:])) / LEVELS
+        y[n] = cx @ state - loop.d * previous_direct + loop.b * u[n]
+        count = int(np.count_nonzero(y[n] > thresholds))
+        ones[n] = count
+        v[n] = (2 * count - LEVELS) / LEVELS
         x[n] = state
-        drive = level * held_u + (amplitude * np.imag(np.exp(1j * (omega * n + phase)) * tone) if amplitude else 0.0)
-        state = phi @ state + late * dac + early * previous_dac + drive
-        previous_dac, previous_direct = dac, v[n]
+        state = phi @ state + late * dac_levels[count] + early * previous_dac + drive[n]
+        previous_dac, previous_direct = dac_levels[count], v[n]
     return v, y, x, ones

@@ -133,9 +133,11 @@ covers it now.
        1/(1 + 1/(2 pi GBW R C)), about 6 % at 60 MHz for R1C1 = 42 ns. The loop model has only
        the pole, so the S printed for the box can be above the true one.
      - moderate
-     - Not built yet: the error model takes each integrator's gain loss from its measured GBW,
-       R and C, and the S-figure is evaluated with it.
-     - Open in signoff/pending (``model``, ``review_gbw_gain_loss``).
+     - The error model (``ctdsm/model.py``) takes each integrator's gain loss from its
+       op-amp's gain-bandwidth product at its load (read at 5 MHz by int1_loop and int2_loop)
+       and the R and C of the rc deck, and puts the pole at the loop's crossover. An AC run of
+       the closed first integrator at tt reads a gain of 0.974 against 0.9765 from the formula.
+     - Row ``s_figure``, evaluated with the gain loss at every corner by the ``model`` bench.
    * - C2
      - At zero input the noise-free loop can lock into a two-level pattern with a mean code of
        zero while the resonator state x2 absorbs the first integrator's offset. An estimate

@@ -184,3 +184,40 @@ Whole loop
 * **Summing node time constant of 1.12 ns** with a 4.05 kOhm node (ELD units of 0.4 I_u). The
   seven comparators, with their kickback dummies, load each side with about 200 fF. Fix: ELD
   units of 2/3 I_u and a 2.43 kOhm node, 0.64 ns.
+
+Error model
+-----------
+
+* **The gain loss first took the loop's crossover as the op-amp's GBW.** With 105.6 MHz at tt
+  the formula 1/(1 + 1/(2 pi GBW R1 C1)) gives 0.957, but an AC run of the closed first
+  integrator (input to output, R1 and C1 from the rc deck) reads 0.974 at 100 kHz and 0.977 at
+  10 MHz. The crossover is beta GBW, with beta about 0.55 because the input pair loads the
+  virtual ground. The op-amp's own unity crossing (127 MHz) is no better, because its second
+  pole bends the gain down before unity. Fix: int1_loop and int2_loop print the op-amp's
+  gain-bandwidth product read at 5 MHz on its -20 dB/decade slope (199.6 MHz at tt, which
+  gives 0.9765), and the model puts the pole at the crossover. Scratch runs at tt, not in CI.
+* **The resonator coefficient is 2.6 % high at slow.** The model's rc deck reads R1 9.8 %
+  and R_g 7.0 % above nominal at slow, because the narrow (W = 0.35 um) resonator resistor
+  spreads less than the input resistor (W = 1.41 um). |NTF(1)| then reads 0.0202 against the
+  coefficient search's bound of 0.02, with its 1.5 % margin gone. A first model evaluated the
+  S-figure with the measured resistor ratios as well, and S fell to 0 at slow because the
+  centre of the box broke that bound. The S-figure now takes what the search took (the box
+  around the design RC, the measured GBW and delay), and the model prints |NTF(1)| at the
+  measured point (dc_ntf). What the bound guards, the mean code, is met on transistors at slow
+  (0.57 % of full scale at half scale). Not fixed: a resonator of W = 1.41 um units would need
+  about 8.6 mm of resistor a side.
+* **The outer quantizer thresholds sit 10 % (tt) to 20 % (slow) beyond the ladder taps.** The
+  thresholds deck reads comparator 7 at 189.4 mV at tt and 205.0 mV at slow against a tap of
+  171.4 mV, and comparator 5 at 59.1 and 63.2 mV against 57.1. The ladder itself is on target.
+  The StrongARM's reference pair sees the tap difference and its gain falls with it, so the
+  signal pair must go further to balance it. The comparator offset bench holds both reference
+  inputs at the centre tap and cannot see this. The model takes the measured thresholds; the
+  loop shapes the error like quantization noise, and peak SNDR at slow stays above 57 dB.
+  Not fixed.
+* **A larger time step moved the excess loop delay by 0.4 ns.** A 0.5 ns step limit in the ELD
+  deck read 3.69 ns at tt, against 4.08 ns at 0.1 ns and 4.06 ns at 0.05 ns. The deck keeps
+  its 0.1 ns print step, which is its step limit.
+* **The model's decks first failed with a BSIM parameter error** (Pclm negative in an
+  nfet_01v8 bin). The deck runner wrote its own .spiceinit into each run folder, which hid
+  signoff's start-up file and its ngbehavior=hsa. Fix: the runner writes none and requires
+  SPICE_USERINIT_DIR.

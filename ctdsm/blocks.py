@@ -1,0 +1,144 @@
+"""Block simulations behind the model: each deck runs through signoff's header and cell netlist
+at the corner and mismatch sample of the command that calls it, and its printed figures are read
+back into the model's circuit parameters.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import coefficients, sizing
+from .model import Circuit, design_rc
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = {
+    "rc": ("benches/rc.sp", {}),
+    "dac_units": ("benches/dac_units.sp", {}),
+    "int1_loop": ("benches/int1_loop.sp", {}),
+    "int2_loop": ("benches/int2_loop.sp", {}),
+    # a short run of the ELD bench: clock from 50 ns, read at its fifth edge
+    "eld": ("benches/eld.sp", {"t_clock": "50n", "t_edge": "0.24u"}),
+    "noise": ("benches/noise.sp", {}),
+    "thresholds": ("benches/thresholds.sp", {}),
+}
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|cannot (open|find)", re.IGNORECASE)
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BlockError(f"{name} is not set; the model runs as a signoff command bench")
+    return value
+
+
+def deck_text(deck, header, netlist, params=None):
+    """The deck with signoff's header and cells in front, its own includes made absolute and
+    the values of its .param lines replaced where params names them."""
+    deck = Path(deck)
+    lines = deck.read_text().splitlines()
+    if not lines:
+        raise BlockError(f"{deck} is empty")
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    unused = dict(params or {})
+    for line in lines[1:]:
+        found = INCLUDE.match(line)
+        if found and not Path(found.group(2)).is_absolute():
+            line = f"{found.group(1)}{(deck.parent / found.group(2)).resolve()}{found.group(3)}"
+        if line.lower().startswith(".param"):
+            for name in list(unused):
+                line, count = re.subn(rf"(?<![\w]){name}=(\{{[^}}]*\}}|\S+)", f"{name}={unused[name]}", line)
+                if count:
+                    unused.pop(name)
+        body.append(line)
+    if unused:
+        raise BlockError(f"{deck} has no .param {', '.join(unused)}")
+    return "\n".join(body) + "\n"
+
+
+def parse(log, name="deck"):
+    """{figure: value} of every 'name = number' line; an ngspice error line fails the deck."""
+    figures = {}
+    for line in log.splitlines():
+        if FAILURE.search(line):
+            raise BlockError(f"{name}: {line.strip()}")
+        found = FIGURE.match(line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures
+
+
+def run_deck(name, folder, deck=None, params=None):
+    """Run one deck in folder/name/ and return its figures. ngspice finds signoff's start-up
+    file (one thread, the kit's behaviour flags) through SPICE_USERINIT_DIR."""
+    setting("SPICE_USERINIT_DIR")
+    if deck is None:
+        deck, params = DECKS[name]
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "run.sp").write_text(deck_text(ROOT / deck, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), params))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (work / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with {done.returncode} (see {work / 'run.log'})")
+    return parse(log, name)
+
+
+def require(figures, deck, *names):
+    values = []
+    for name in names:
+        value = figures.get(name)
+        if value is None or not math.isfinite(value):
+            raise BlockError(f"{deck} printed no finite {name}")
+        values.append(value)
+    return values
+
+
+def circuit_of(found, table):
+    """The model's circuit from the figures of every deck, {deck: {figure: value}}."""
+    sizes = sizing.size(table)
+    r1, c1, rg, r2, c2 = require(found.get("rc", {}), "rc", "r1_kohm", "c1_pf", "rg_kohm", "r2_kohm", "c2_pf")
+    rc_design = design_rc(table)
+    rc_ratio = (r1 * 1e3 * c1 * 1e-12 / rc_design[0], r2 * 1e3 * c2 * 1e-12 / rc_design[1])
+    resonator_ratio = (r1 * 1e3 / sizes.r1_ohm) / (rg * 1e3 / sizes.resonator_ohm)
+
+    gbw1, pole1, gain1 = require(found.get("int1_loop", {}), "int1_loop", "opamp_gbw_mhz", "gbw_mhz", "dc_gain_db")
+    gbw2, pole2, gain2 = require(found.get("int2_loop", {}), "int2_loop", "opamp_gbw_mhz", "gbw_mhz", "dc_gain_db")
+    (eld_ns,) = require(found.get("eld", {}), "eld", "eld_ns")
+
+    # a unit against the current that the input resistor carries at full scale, VREF/(3.5 R1)
+    units = require(found.get("dac_units", {}), "dac_units", *(f"unit_{k}_ua" for k in range(1, 8)))
+    nominal_ua = sizing.VREF / (sizing.R_REF_OHM / sizing.R1_OHM * r1 * 1e3) * 1e6
+    thresholds = require(found.get("thresholds", {}), "thresholds", *(f"threshold_{k}_mv" for k in range(1, 8)))
+    ideal = [(k - 4) * 2.0 / 7.0 for k in range(1, 8)]
+    (noise_uv,) = require(found.get("noise", {}), "noise", "noise_uv")
+
+    return Circuit(
+        rc_ratio=rc_ratio,
+        resonator_ratio=resonator_ratio,
+        gbw_hz=(gbw1 * 1e6, gbw2 * 1e6),
+        pole_hz=(pole1 * 1e6, pole2 * 1e6),
+        dc_gain=(10 ** (gain1 / 20), 10 ** (gain2 / 20)),
+        delay_ts=eld_ns * 1e-9 * table["design"]["sample_rate_hz"],
+        dac_units=tuple(unit / nominal_ua for unit in units),
+        thresholds=tuple(mv / 1e3 / sizing.ALPHA - level for mv, level in zip(thresholds, ideal)),
+        noise_fs=noise_uv * 1e-6 / sizing.FULL_SCALE,
+    )
+
+
+def measure(folder, table, decks=tuple(DECKS)):
+    """Run every deck in folder and return (circuit, {deck: figures})."""
+    found = {name: run_deck(name, folder) for name in decks}
+    return circuit_of(found, table), found
+
+
+def load_table(path="design/coefficients.toml"):
+    return coefficients.read(ROOT / path)
