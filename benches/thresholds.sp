@@ -53,19 +53,18 @@ save d1 d2 d3 d4 d5 d6 d7 vdd
 define decision(d, supply) d[length(d) - 1] gt 0.5*supply[length(supply) - 1]
 let decisions = vector(7)*0
 
-* The bracket ends lie between the thresholds, in LSB of 400/7 mV, so comparator k is bracketed
-* by ends k-1 and k and the seven share eight runs. Without mismatch the comparators read 3 %
-* (comparator 5) to 10 % (comparator 7) beyond the ladder's taps at tt and up to 20 % at slow,
-* so the ends sit outside the nominal midpoints and the outer ones are wide.
+* The bracket ends lie halfway between the nominal thresholds, in LSB of 400/7 mV, so comparator k
+* is bracketed by ends k-1 and k and the seven share eight runs. The outer ends are wide, because
+* the outer comparators read up to 20 % beyond their taps at slow.
 let lsb = 0.4/7
 let ends = vector(8)
 let ends[0] = -5*lsb
-let ends[1] = -2.75*lsb
-let ends[2] = -1.55*lsb
+let ends[1] = -2.5*lsb
+let ends[2] = -1.5*lsb
 let ends[3] = -0.5*lsb
 let ends[4] = 0.5*lsb
-let ends[5] = 1.55*lsb
-let ends[6] = 2.75*lsb
+let ends[5] = 1.5*lsb
+let ends[6] = 2.5*lsb
 let ends[7] = 5*lsb
 let end_decisions = vector(56)*0
 let index = 0

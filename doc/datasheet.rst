@@ -3,8 +3,9 @@ Datasheet
 
 The macro is a second-order, 3-bit continuous-time delta-sigma modulator for SKY130. It
 samples at 20 MHz with an oversampling ratio of 16 (625 kHz band) and delivers a 7-bit
-thermometer code T every cycle. A DC input of u (full scale 1 V differential) gives a mean
-code whose normalised value (2n - 7)/7 equals u.
+thermometer code T every cycle, which a small logic block (``rtl/dsm_digital.sv``) turns into a
+registered 3-bit code with an overload flag. A DC input of u (full scale 1 V differential) gives
+a mean code n whose normalised value (2n - 7)/7 equals u.
 
 Parameters
 ----------
@@ -13,7 +14,9 @@ Unless a row says otherwise, a figure is from the run of ``signoff run signoff/d
 ``make test`` makes, on the schematic of every block except the main DAC's unit array, which is
 the extracted layout (capacitance only). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V,
 -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
-Mismatch figures are 30 fixed-seed samples.
+Mismatch figures are 30 fixed-seed samples, and five for the model. Rows marked model come from
+the error model (``ctdsm/model.py``) with block parameters that its own decks simulated at the
+same corner and sample; every other row is from transistors.
 
 .. list-table::
    :header-rows: 1
@@ -23,6 +26,21 @@ Mismatch figures are 30 fixed-seed samples.
      - slow
      - fast
      - Bench
+   * - Peak SNDR in 625 kHz, worst of the box's corners and the measured point (dB, limit 57), model
+     - PEAK_TT
+     - PEAK_SLOW
+     - PEAK_FAST
+     - model, 8192 cycles
+   * - S-figure over the declared box at the measured GBW and delay (limit 1), model
+     - 1.131
+     - 1.102
+     - 1.026
+     - model
+   * - Model against transistors, quantizer-input rms of the -6 dBFS tone (dB, limit ±1.5)
+     - QRMS_ERROR
+     -
+     -
+     - tone
    * - DC code error at -0.5, 0, +0.5 of full scale (%, limit ±1)
      - 0.57, 0.00, -0.43
      - 0.57, 0.00, -0.43
@@ -133,13 +151,48 @@ Mismatch figures are 30 fixed-seed samples.
      - 
      - 
      - ota_offset
+   * - In-band input-referred noise, .noise estimate (uV rms)
+     - 65.4
+     - 66.7
+     - 62.4
+     - model (noise deck)
+   * - Output logic: testbench mismatches / unknown outputs after reset (limit 0)
+     - 0 / 0
+     -
+     -
+     - logic
+   * - Output logic, routed: worst setup / hold slack at the slow and fast Liberty (ns)
+     - slow: 35.37 / 0.89; fast: 39.34 / 0.28
+     -
+     -
+     - flow
+   * - Output logic, routed: violations left by the router (limit 0)
+     - 0
+     -
+     -
+     - flow
 
-The peak SNDR and the S-figure at the measured GBW come from the error model, which is not built
-yet; the S-figure of 1.251 above is the coefficient search's at the 60 MHz design pole.
+PEAK_PARAGRAPH
+
+Curves
+------
+
+SNDR against input amplitude in the model with the typical corner's block parameters, at the
+measured point and at the worst corner of the declared box (``make curves``, from the model run
+at tt without mismatch). The transistor tone runs 128 cycles, too few for an in-band SNDR, so
+it appears in the table above by its quantizer-input rms against the model's instead of as a
+point here.
+
+.. image:: sndr_tt.png
 
 Output code and spectrum of the transistor loop at tt with a -6 dBFS tone (``make run``):
 
 .. image:: tone_tt.png
+
+|NTF| over the eight corners of the declared box, with the typical corner's GBW and delay at its
+centre (``make curves``, model):
+
+.. image:: ntf_box.png
 
 The drawn main DAC unit array (``make picture``):
 
@@ -177,6 +230,12 @@ Pins
      - digital out
      - Thermometer code, T1 the lowest threshold; changes about 4 ns after a rising CLK
        edge (ELD row)
+   * - CODE[2:0]
+     - logic out
+     - Count of ones of T, registered on the next rising CLK edge
+   * - OVL
+     - logic out
+     - High from the third consecutive CODE at the same end (0 or 7) while it holds
 
 Power-up and reset
 ------------------
@@ -210,15 +269,64 @@ An input beyond the MSA (0.82 of full scale) saturates the quantizer, and the lo
 once the input returns. A stopped clock leaves the DAC at its last code and the integrators run
 to their rails; a reset starts the loop again from zero state.
 
+Output logic
+------------
+
+``dsm_digital`` counts the ones of T rather than decoding the highest one, so a bubble in the
+thermometer code costs one LSB and no more. CODE is registered on the rising CLK edge that
+follows the comparators' decision, one cycle after T. OVL rises together with the third
+consecutive CODE of 0, or of 7, and falls with the first CODE that differs. A jump straight
+from one end to the other starts a new count. RST is synchronous and clears CODE, OVL and the
+run count on the next edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - CODE
+     - 7
+     - 7
+     - 7
+     - 7
+     - 0
+     - 3
+   * - OVL
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+
+The testbench (``tb/dsm_digital_tb.sv``) plays six code records of the loop model from
+tests/cases (a -6 dBFS tone, overload, DC near both ends, thermometer bubbles and a reset in the
+middle of a run, 2,688 cycles, written by ``make records``) and checks CODE and OVL in every
+cycle against its own reference model and CODE against the record's count. The reset test
+starts the design and its inputs unknown and fails on any unknown output after one cycle of
+RST. ``make logic`` runs both in Icarus.
+
+``flow/run.sh`` takes the RTL through the stock OpenROAD flow on sky130hd (``make flow``): a
+50 x 50 um die, CLK at 20 MHz, T valid from 8 ns after the edge (input delay 2.5 to 8 ns), CODE
+and OVL with a 10 ns output delay, and a 5 % derate. The flow repairs at the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners; ss at 1.60 V is slower cold
+than hot, and ff is fastest cold. The routed block has 66 cells (6 flip-flops) in its 40 x 40 um
+core, and the script times it once at each corner from the final database and its
+parasitics. The worst hold path runs between the run counter's flip-flops at fast.
+
 Loop coefficients and sizing
 ----------------------------
 
 The coefficients were chosen by S-figure selection over RC within ±20 %, excess delay Ts/10
 within ±50 % and an integrator pole at 60 MHz within ±20 %: c1 = 0.8622, c2 = 0.9858,
 g = 0.02028, d = 0.4050, b = 1.4050, with S = 1.251 at a guaranteed 62.25 dB and a nominal
-peak SNR of 65.84 dB, MSA 0.816 and |NTF(1)| = 0.0197 (model, ``make coefficients``). The model
-does not yet include the integrator gain lost to finite GBW, so S is not yet evaluated at the
-measured GBW (open in signoff/pending).
+peak SNR of 65.84 dB, MSA 0.816 and |NTF(1)| = 0.0197 (model, ``make coefficients``). At each corner the error model evaluates
+S again with the measured GBW (see below).
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +347,109 @@ measured GBW (open in signoff/pending).
      - 2/3 I_u = 4.76 uA
    * - Ladder step
      - 28.57 mV (2 kOhm at 2 I_u)
+
+Error model
+-----------
+
+``ctdsm/model.py`` runs the loop at its sampling instants, exactly between them, with every
+error of the circuit that a short block deck can measure at the corner and mismatch sample that
+signoff sets (``make model`` at tt). An active-RC integrator on an op-amp of gain-bandwidth GBW
+and DC gain A0, with feedback factor beta at high frequency, has
+
+    H(s) = -1/(s RC) x 1/(1 + 1/(2 pi GBW RC) + s/(2 pi beta GBW))
+
+and a pole at 1/(A0 RC), so each coefficient is scaled by its RC against the design and by the
+gain loss 1/(1 + 1/(2 pi GBW RC)), each integrator gets a pole at beta GBW (its loop's
+crossover) and a leak of Ts/(A0 RC) per cycle. An AC run of the closed first integrator at tt
+reads a gain of 0.974 against 0.9765 from this formula; with the crossover in place of GBW the
+formula would give 0.957.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - tt
+     - slow
+     - fast
+   * - R1 C1 and R2 C2 against the design
+     - rc
+     - 0.999, 0.999
+     - 1.232, 1.237
+     - 0.784, 0.780
+   * - Resonator g against the design (R1/R_g)
+     - rc
+     - 1.000
+     - 1.026
+     - 0.973
+   * - Op-amp GBW at its load, int1 / int2 (MHz, read at 5 MHz)
+     - int1_loop, int2_loop
+     - 199.6 / 142.9
+     - 149.3 / 109.9
+     - 270.8 / 189.7
+   * - Loop crossover (the pole), int1 / int2 (MHz)
+     - int1_loop, int2_loop
+     - 105.6 / 64.0
+     - 86.6 / 55.5
+     - 129.0 / 74.2
+   * - Gain loss, int1 / int2
+     - (formula)
+     - 0.9765 / 0.9755
+     - 0.9745 / 0.9743
+     - 0.9779 / 0.9764
+   * - Op-amp DC gain at its load, int1 / int2 (dB)
+     - int1_loop, int2_loop
+     - 59.8 / 59.0
+     - 59.4 / 58.6
+     - 59.3 / 58.7
+   * - Excess loop delay, clock from 50 ns, fifth edge (ns)
+     - eld
+     - 4.08
+     - 6.81
+     - 3.02
+   * - Main DAC gain against VREF/(3.5 R1)
+     - dac_units
+     - 0.9978
+     - 0.9967
+     - 0.9981
+   * - Outer thresholds, comparators 1 and 7 (mV, taps at ±171.4)
+     - thresholds
+     - ±189.4
+     - ±205.0
+     - ±180.9
+   * - In-band input-referred noise (uV rms)
+     - noise
+     - 65.4
+     - 66.7
+     - 62.4
+   * - |NTF(1)| at the measured point
+     - (model)
+     - 0.0197
+     - 0.0202
+     - 0.0192
+
+The S-figure is found by the search of ``make coefficients`` over the declared box (RC within
+±20 % of the design, delay within ±50 %, GBW within ±20 %), centred on the measured delay and
+GBW; the pole and the gain loss both follow GBW. The S of the box around Ts/10 is printed too
+(``s_figure_nominal_delay``: 1.135, 1.093 and 1.148). The measured resistor ratios and DC gain
+stay out of S, as they were out of the search: at slow the resonator resistor (W = 0.35 um)
+spreads 2.6 % less than the input resistor (W = 1.41 um), which puts |NTF(1)| at 0.0202, just
+past the search's bound of 0.02. That bound guards the mean code, which the dc rows meet on
+transistors at slow.
+
+The peak SNDR is the smallest, over the measured point and the eight corners of the box, of the
+largest SNDR over tones of -6 to 0 dBFS at 202.6 kHz (bin 83 of 8192, below a third of the band
+edge). Each run has 512 settling cycles and 8192 measured ones, a Hann window, this sample's
+seven DAC units and seven thresholds, and the in-band noise as a held white input from a fixed
+seed. The noise is a .noise estimate: the integrator with the DAC held at four ones, 20 Hz to
+625 kHz. The kit's res_high_po makes its 4kT/R in .noise on this machine (ngspice 45 ignores
+the model's isnoisy = 0), which the deck checks on the input resistors before it prints. At tt
+the DAC units take 59 % of the noise power, the reference current 14 %, the DAC return sources
+11 %, the input resistors 10 % and the op-amp 7 %.
+
+The thresholds deck finds each comparator's threshold by bisection on a DC input at the summing
+node, with the real ladder and clock. The outer thresholds sit 10 % (tt) to 20 % (slow) beyond
+the ladder's taps, which are on target, and under mismatch comparator 7 moves by up to 15 mV.
 
 Main DAC unit array
 -------------------
@@ -275,10 +486,4 @@ difference is sampling.
 Open items
 ----------
 
-The rows that the specification gives the model (peak SNDR at the worst corner of the box, the
-S-figure at the measured GBW and the model's agreement with the transistors) and the rows of
-the output logic are open, because neither is built yet; signoff/pending lists them. Every
-transistor row above meets its limit at the corners it names. The crossings of the ranges
-(doc/crossings.rst) meet every row too, apart from the first op-amp's phase margin at ff, 85 C
-and 1.62 V (58.4 degrees), which the specification states at the slow corner only and which
-keeps the 45 degrees of the integrator's stability row there.
+OPEN_ITEMS

@@ -206,14 +206,28 @@ Error model
   measured point (dc_ntf). What the bound guards, the mean code, is met on transistors at slow
   (0.57 % of full scale at half scale). Not fixed: a resonator of W = 1.41 um units would need
   about 8.6 mm of resistor a side.
-* **The outer quantizer thresholds sit 10 % (tt) to 20 % (slow) beyond the ladder taps.** The
-  thresholds deck reads comparator 7 at 189.4 mV at tt and 205.0 mV at slow against a tap of
-  171.4 mV, and comparator 5 at 59.1 and 63.2 mV against 57.1. The ladder itself is on target.
-  The StrongARM's reference pair sees the tap difference and its gain falls with it, so the
-  signal pair must go further to balance it. The comparator offset bench holds both reference
-  inputs at the centre tap and cannot see this. The model takes the measured thresholds; the
-  loop shapes the error like quantization noise, and peak SNDR at slow stays above 57 dB.
-  Not fixed.
+* **The outer quantizer thresholds sat 10 % (tt) to 20 % (slow) beyond the ladder taps, and
+  the peak SNDR row failed.** The thresholds deck read comparator 7 at 189.4 mV at tt and
+  205.0 mV at slow against a tap of 171.4 mV, and comparator 5 at 59.1 and 63.2 mV against
+  57.1, with the ladder itself on target. Under mismatch comparator 7 moved by up to 15 mV more.
+  The comparator offset bench holds both reference inputs at the centre tap and could not see
+  either. With these thresholds the model's peak SNDR over five samples at each corner read
+  53.8 to 62.4 dB, seven of fifteen below 57 dB; with ideal thresholds the two worst samples
+  read 60.6 and 61.8 dB, so the thresholds cost 3 to 6 dB. Three attempts, each judged by the
+  model bench over five samples at the three corners:
+
+  1. Ladder taps shortened toward the ends to undo the tt error (steps of 27.6, 26.4 and
+     23.6 mV): 56.97 to 63.7 dB in twelve runs, slow sample 4 below 57. Three runs found no
+     bracket for comparator 7 in the thresholds deck, whose ends sat 14 mV inside the shifted
+     threshold; the ends now lie halfway between nominal thresholds.
+  2. Comparator input pairs and their kickback dummies at L = 1.3 um instead of 0.85, ladder
+     unchanged: 54.5 to 62.5 dB, five of fifteen below 57.
+  3. Both: 58.7 to 63.8 dB, every sample above 57 dB. Adopted. The longer pairs read a
+     comparator offset sigma of 3.69 mV (30 samples, tt; it was 4.74) and raise the summing
+     node time constant to 0.86, 0.96 and 0.75 ns at tt, slow and fast (limit 1 ns; it was
+     0.64 to 0.70 ns). The decision at slow takes 1.96 ns (1 mV, cmp_speed), well ahead of the
+     delayed clock.
+
 * **A larger time step moved the excess loop delay by 0.4 ns.** A 0.5 ns step limit in the ELD
   deck read 3.69 ns at tt, against 4.08 ns at 0.1 ns and 4.06 ns at 0.05 ns. The deck keeps
   its 0.1 ns print step, which is its step limit.

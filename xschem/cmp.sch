@@ -62,25 +62,25 @@ C {devices/lab_pin.sym} 1180 150 0 0 {name=l30 lab=CLK}
 C {devices/lab_pin.sym} 1220 180 0 0 {name=l31 lab=DN}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l32 lab=VDD}
 T {reset of DN} 1250 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M9 L=0.85 W=3.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M9 L=1.3 W=3.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l33 lab=DP}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=INP}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l35 lab=TAILS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l36 lab=VSS}
-T {W L = 3 um2: four of these give about 4.5 mV offset sigma} 50 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 L=0.85 W=3.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+T {L = 1.3 keeps the pair linear at the outer taps; W L = 4.6 um2 gives 3.7 mV offset sigma} 50 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 L=1.3 W=3.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l37 lab=DN}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l38 lab=INN}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l39 lab=TAILS}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l40 lab=VSS}
 T {matches M9} 450 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M11 L=0.85 W=3.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M11 L=1.3 W=3.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l41 lab=DP}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l42 lab=REFN}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l43 lab=TAILR}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l44 lab=VSS}
 T {same as M9, so both pairs weigh equally} 850 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M12 L=0.85 W=3.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M12 L=1.3 W=3.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l45 lab=DN}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l46 lab=REFP}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l47 lab=TAILR}
@@ -111,25 +111,25 @@ C {devices/lab_pin.sym} 820 580 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 820 550 0 0 {name=l64 lab=VSS}
 T {as M31} 850 540 0 0 0.2 0.2 {}
 T {kickback cancelling dummies} -400 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M15 L=0.85 W=1.2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M15 L=1.3 W=1.2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l65 lab=CLK}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l66 lab=INP}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l67 lab=CLK}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l68 lab=VSS}
 T {a third of M9: its channel leaves as CLK rises and returns most of the charge M9 pulls from the input} 50 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M16 L=0.85 W=1.2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M16 L=1.3 W=1.2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l69 lab=CLK}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l70 lab=INN}
 C {devices/lab_pin.sym} 420 730 0 0 {name=l71 lab=CLK}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l72 lab=VSS}
 T {as M15} 450 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M17 L=0.85 W=1.2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M17 L=1.3 W=1.2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l73 lab=CLK}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l74 lab=REFP}
 C {devices/lab_pin.sym} 820 730 0 0 {name=l75 lab=CLK}
 C {devices/lab_pin.sym} 820 700 0 0 {name=l76 lab=VSS}
 T {as M15} 850 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M18 L=0.85 W=1.2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M18 L=1.3 W=1.2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l77 lab=CLK}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l78 lab=REFN}
 C {devices/lab_pin.sym} 1220 730 0 0 {name=l79 lab=CLK}
