@@ -56,7 +56,7 @@ model: netlists layout
 	signoff sim signoff/dsm.toml model --corner tt
 
 curves: model
-	$(PYTHON) -m ctdsm.curves build/signoff/dsm.sim.model/spec doc/sndr_tt.png doc/ntf_box.png
+	$(PYTHON) -m ctdsm.curves build/signoff/dsm.sim.model/spec/model/tt doc/sndr_tt.png doc/ntf_box.png
 
 pytest: layout
 	$(PYTHON) -m pytest -q tests

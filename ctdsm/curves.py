@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 from . import blocks, coefficients, design, model, sizing  # noqa: E402
 from .loop import ntf  # noqa: E402
 
-AMPLITUDES_DBFS = np.arange(-60.0, -0.5, 3.0)
+AMPLITUDES_DBFS = np.concatenate([np.arange(-60.0, -2.5, 3.0), [-2.0, -1.5, -1.0, -0.5, 0.0]])
 
 
 def circuit_of_run(figures):

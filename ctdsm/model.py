@@ -4,12 +4,13 @@ Each error is a figure of a block simulation at one corner and mismatch sample (
 An active-RC integrator on an op-amp of gain-bandwidth GBW and DC gain A0, whose feedback
 factor at high frequency is beta, gives
 
-    H(s) = -1/(s RC) x 1/(1 + 1/(2 pi GBW RC) + s/(2 pi beta GBW)),   and with finite A0 a pole at 1/(A0 RC),
+    H(s) = -1/(s RC) x 1/(1 + 1/(2 pi GBW RC) + s/(2 pi beta GBW))
 
-so each coefficient c = c0 (RC0/RC) / (1 + 1/(2 pi GBW RC)) (the gain loss), each integrator has
-its parasitic pole at beta GBW, the crossover of its loop gain, and leaks at Ts/(A0 RC) per cycle. The loop is then run in time with
+and, with finite A0, a pole at 1/(A0 RC). So each coefficient is c = c0 (RC0/RC) / (1 + 1/(2 pi
+GBW RC)), the gain loss included, each integrator has its parasitic pole at beta GBW (the
+crossover of its loop gain) and leaks at Ts/(A0 RC) per cycle. The loop then runs in time with
 the sample's seven main-DAC unit currents, its seven quantizer thresholds and the first
-integrator's in-band input-referred noise, which comes from .noise, as a held white input.
+integrator's in-band input-referred noise, a .noise estimate, as a held white input.
 """
 
 import argparse

@@ -34,8 +34,9 @@ def test_comparator_offset_follows_a_known_input_shift(tmp_path):
 
 
 def test_ladder_figures_follow_known_shifts(tmp_path):
-    """1 uA into the top of the string moves its midpoint by 1.5 steps of 2 kOhm; a source between iref and the
-    ladder takes a known voltage off one cascode, and the printed margin follows whichever side is smaller."""
+    """1 uA into the top of the string moves its midpoint by half the upper half's 5.43 kOhm (steps of 1.93, 1.85
+    and 1.65 kOhm); a source between iref and the ladder takes a known voltage off one cascode, and the printed
+    margin follows whichever side is smaller."""
     ladder = "xladder vdd 0 vcm iladp oladn r0 rp1 rp2 rp3 rn1 rn2 rn3 ladder"
     figures = simulate(tmp_path, {
         "headroom_plain": copied("headroom.sp"),
@@ -45,8 +46,9 @@ def test_ladder_figures_follow_known_shifts(tmp_path):
         "headroom_bottom_high": edited("headroom.sp", ladder, ladder.replace(" oladn ", " iln ") + "\nvtest oladn iln 0.4"),
     })
     plain = figures["headroom_plain"]
-    assert figures["headroom_into_top"]["ladder_centre_mv"] - plain["ladder_centre_mv"] == pytest.approx(3.0, abs=0.3)
-    assert figures["headroom_out_of_bottom"]["ladder_centre_mv"] - plain["ladder_centre_mv"] == pytest.approx(-3.0, abs=0.3)
+    shift_mv = 1e-6 * (1932 + 1848 + 1652) / 2 * 1e3
+    assert figures["headroom_into_top"]["ladder_centre_mv"] - plain["ladder_centre_mv"] == pytest.approx(shift_mv, abs=0.2)
+    assert figures["headroom_out_of_bottom"]["ladder_centre_mv"] - plain["ladder_centre_mv"] == pytest.approx(-shift_mv, abs=0.2)
 
     top_low = figures["headroom_top_low"]
     assert top_low["ladder_top_margin_mv"] == pytest.approx(plain["ladder_top_margin_mv"] - 400, abs=30)

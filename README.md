@@ -121,6 +121,21 @@ common-centroid array with a ring of dummies (`layout/dac_array.tcl`, doc/dac_ar
 simulated from its extracted layout in every loop run. A fast-charge cell (`dac_boost`) brings
 the DAC's bias nodes up while RST is high, so the modulator is ready 2 us after power-up.
 
+The error model (`ctdsm/model.py`) judges what a transistor run of CI's length can't: the
+peak SNDR over the declared box with 8192-cycle tones, and the S-figure at the measured GBW. At
+each corner and mismatch sample it first runs its own short decks (R and C, op-amp GBW, loop
+crossover and DC gain, excess loop delay, the seven DAC unit currents, the seven quantizer
+thresholds, and the first integrator's in-band noise from .noise), then the loop with every
+one of those errors. The tone bench runs the transistor loop and the model on the same -6 dBFS
+tone from the same instant, and compares their quantizer-input rms. Building the model found
+that the comparators read the outer ladder taps 10 to 20 % wide, which cost the peak SNDR 3 to
+6 dB; the ladder's steps now shorten toward the ends and the comparator pairs are longer
+(doc/failures.rst).
+
+A small logic block (`rtl/dsm_digital.sv`) counts the ones of T into CODE[2:0] and flags an
+end code held for three cycles or more (OVL). Its testbench plays code records of the loop
+model, and the stock OpenROAD flow routes it on sky130hd with slack at both Liberty corners.
+
 The offset bench reads the input-referred offset of the closed loop at zero input from a short
 window. The window's mean code is corrected for the first integrator's change of state, for the
 resonator's share (g times the mean of x2, which can hold an offset while the code idles in a
@@ -153,12 +168,17 @@ Other targets, none of which CI runs:
 | `make crossings` | Each block's shortest benches at the crossings of the ranges, doc/crossings.rst |
 | `make offset-check` | Known offsets planted in the transistor loop and read back, doc/offset_check.rst (not run yet) |
 | `make layout`, `make picture` | The main DAC array's GDS in build/layout, and doc/dac_array.png |
+| `make model`, `make curves` | The error model at tt with its block decks, then doc/sndr_tt.png and doc/ntf_box.png from that run |
+| `make logic`, `make flow` | The output logic's testbench and reset test in Icarus; the logic through the stock OpenROAD flow |
+| `make records` | Rewrites the model's code records in tests/cases that the logic testbench plays |
 
 ## How the design is organised
 
 | Folder | Content |
 |---|---|
-| `ctdsm/` | Loop model, S-figure search, sizing, and the readout of transistor runs (Python, numpy and scipy) |
+| `ctdsm/` | Loop model, S-figure search, sizing, the error model and its block-deck runner, and the readout of transistor runs (Python, numpy and scipy) |
+| `rtl/`, `tb/` | The output logic (SystemVerilog) and its testbench and reset test |
+| `flow/` | The output logic's OpenROAD flow configuration, constraints and script |
 | `design/coefficients.toml` | The chosen loop coefficients, written by `make coefficients` |
 | `xschem/` | Leaf cells as xschem schematics |
 | `spice/` | Hand-written SPICE levels above the leaf cells, up to the top cell `dsm` |
