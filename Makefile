@@ -3,8 +3,10 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := signoff/dsm.toml signoff/dac_array.toml
 PYTHON := python3
-# more runs than cores, so that the nine 200-cycle dc runs start together instead of one waiting for a slot
-SIGNOFF_JOBS := 12
+# More runs than cores, so that the nine 200-cycle dc runs start behind the model's eighteen runs
+# and the thirty offset samples instead of waiting for them to end. A loop run holds about
+# 0.6 GB, so twenty stay within the machine's memory.
+SIGNOFF_JOBS := 20
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OPENBLAS_NUM_THREADS := 1
@@ -64,8 +66,9 @@ pytest: layout
 signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
-# the whole test set: unit tests, then sign-off of every configuration, then what is still open
-test: pytest signoff
+# the whole test set: unit tests beside the sign-off of every configuration, then what is still open
+test:
+	$(MAKE) -j2 pytest signoff
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 

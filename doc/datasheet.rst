@@ -11,7 +11,7 @@ Parameters
 ----------
 
 Unless a row says otherwise, a figure is from the run of ``signoff run signoff/dsm.toml`` that
-``make test`` makes, on the schematic of every block except the main DAC's unit array, which is
+``make test`` makes (the CI run of a clean clone of commit 85f725f), on the schematic of every block except the main DAC's unit array, which is
 the extracted layout (capacitance only). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V,
 -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
 Mismatch figures are 30 fixed-seed samples, and five for the model. Rows marked model come from
@@ -27,24 +27,24 @@ same corner and sample; every other row is from transistors.
      - fast
      - Bench
    * - Peak SNDR in 625 kHz, worst of the box's corners and the measured point (dB, limit 57), model
-     - PEAK_TT
-     - PEAK_SLOW
-     - PEAK_FAST
-     - model, 8192 cycles
+     - 59.9 (63.8)
+     - 58.7 (63.5)
+     - 58.9 (63.2)
+     - model, worst of five samples (no mismatch)
    * - S-figure over the declared box at the measured GBW and delay (limit 1), model
      - 1.131
      - 1.102
      - 1.026
      - model
    * - Model against transistors, quantizer-input rms of the -6 dBFS tone (dB, limit ±1.5)
-     - QRMS_ERROR
+     - -1.13 (model -8.80, transistors -7.68)
      -
      -
      - tone
    * - DC code error at -0.5, 0, +0.5 of full scale (%, limit ±1)
-     - 0.57, 0.00, -0.43
-     - 0.57, 0.00, -0.43
-     - 0.57, 0.00, -0.71
+     - 0.43, 0.00, -0.43
+     - 0.43, 0.00, -0.29
+     - 0.57, 0.00, -0.57
      - dc, 200 cycles
    * - Decision errors in the dc runs (limit 0)
      - 0, 0, 0
@@ -57,29 +57,29 @@ same corner and sample; every other row is from transistors.
      - 
      - tone, 128 cycles
    * - Quantizer-input rms of that tone (dB of full scale)
-     - -7.72
+     - -7.68
      - 
      - 
      - tone
    * - Input offset, 30 samples, mean ± 3 sigma (mV, limit ±5)
-     - -0.17 ± 4.27
+     - -0.29 ± 4.41
      - 
      - 
      - offset
    * - Power (mW, limit 5 at tt)
      - 1.70
      - 1.15
-     - 2.46
+     - 2.47
      - power
    * - VCM against VDD/2 in the running loop (mV)
-     - -2.3
+     - -2.4
      - 0.6
      - -5.5
      - power
    * - Summing node common mode against VCM (mV)
-     - -0.45
+     - -0.46
      - 0.34
-     - -1.30
+     - -1.31
      - power
    * - Ready after power-up (us, limit 2)
      - 1.13
@@ -117,19 +117,19 @@ same corner and sample; every other row is from transistors.
      - 616 / 615
      - headroom
    * - Ladder cascode margin (mV) / string centre against VCM (mV)
-     - 600 / -0.14
-     - 345 / -0.24
-     - 744 / -0.02
+     - 600 / -0.13
+     - 345 / -0.22
+     - 744 / -0.03
      - headroom
    * - Excess loop delay, CLK to DAC current at 50 % (ns)
-     - 4.06
+     - 4.09
      - 6.86
-     - 2.97
+     - 2.98
      - eld
    * - Summing node time constant (ns)
-     - 0.64
-     - 0.70
-     - 0.55
+     - 0.86
+     - 0.96
+     - 0.75
      - node_tau
    * - Lowest unit drain during a DAC update (mV, limit 300)
      - 409
@@ -142,7 +142,7 @@ same corner and sample; every other row is from transistors.
      - 0.114
      - dac_match
    * - Comparator offset sigma at the summing node, 30 samples (mV)
-     - 4.74
+     - 3.69
      - 
      - 
      - cmp_offset
@@ -172,7 +172,9 @@ same corner and sample; every other row is from transistors.
      -
      - flow
 
-PEAK_PARAGRAPH
+The peak SNDR row holds in every one of the fifteen mismatch samples; the worst, slow sample 4,
+reads 58.7 dB. The stretch rows (60 dB and an S of 1.2) are printed and missed: five of the
+fifteen samples read 58.7 to 59.9 dB, and S is 1.03 at fast.
 
 Curves
 ------
@@ -345,8 +347,8 @@ S again with the measured GBW (see below).
      - 2.43 kOhm per side, 0.2 V per unit of y
    * - ELD unit
      - 2/3 I_u = 4.76 uA
-   * - Ladder step
-     - 28.57 mV (2 kOhm at 2 I_u)
+   * - Ladder steps from the centre
+     - 27.6, 26.4 and 23.6 mV (1.93, 1.85 and 1.65 kOhm at 2 I_u)
 
 Error model
 -----------
@@ -405,18 +407,18 @@ formula would give 0.957.
    * - Excess loop delay, clock from 50 ns, fifth edge (ns)
      - eld
      - 4.08
-     - 6.81
+     - 6.82
      - 3.02
    * - Main DAC gain against VREF/(3.5 R1)
      - dac_units
      - 0.9978
      - 0.9967
      - 0.9981
-   * - Outer thresholds, comparators 1 and 7 (mV, taps at ±171.4)
+   * - Outer thresholds, comparators 1 and 7 (mV, ideal ±171.4)
      - thresholds
-     - ±189.4
-     - ±205.0
-     - ±180.9
+     - ±164.4
+     - ±174.4
+     - ±160.8
    * - In-band input-referred noise (uV rms)
      - noise
      - 65.4
@@ -448,8 +450,10 @@ the DAC units take 59 % of the noise power, the reference current 14 %, the DAC 
 11 %, the input resistors 10 % and the op-amp 7 %.
 
 The thresholds deck finds each comparator's threshold by bisection on a DC input at the summing
-node, with the real ladder and clock. The outer thresholds sit 10 % (tt) to 20 % (slow) beyond
-the ladder's taps, which are on target, and under mismatch comparator 7 moves by up to 15 mV.
+node, with the real ladder and clock. The StrongARM reads a tap difference wide, the more so
+the larger it is, so the ladder's steps shorten toward the ends (taps at 55.2, 108.0 and
+155.1 mV) and the comparator pairs are 1.3 um long. The outer thresholds then sit 4 % inside
+their ideal place at tt and 6 % at fast, and 2 % outside at slow.
 
 Main DAC unit array
 -------------------
@@ -486,4 +490,9 @@ difference is sampling.
 Open items
 ----------
 
-OPEN_ITEMS
+Every row of the specification meets its limit at the corners and samples it names, and
+signoff/pending is empty. The crossings of the ranges (doc/crossings.rst) met every row
+before the quantizer was changed for the peak SNDR, apart from the first op-amp's phase margin
+at ff, 85 C and 1.62 V (58.4 degrees), which the specification states at the slow corner only;
+``make crossings`` has not been run since. ``make offset-check`` has not been run. The model's
+|NTF(1)| reads 0.0202 at slow against the coefficient search's bound of 0.02 (see above).

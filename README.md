@@ -20,37 +20,44 @@ peak SNDR over the whole RC spread and excess loop delay without trim.
 
 ## Results
 
-All figures are from transistors unless marked model: the schematic of every block, with the
-main DAC's unit array as its extracted layout (capacitance only). They come from the `signoff
-run` of each configuration that `make test` makes, here the CI run (`.ci/run`) of a clean clone
-of this tree on 2026-12-21, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high)
-and fast (ff, 1.98 V, 85 C, res and cap low). Power at slow and fast is printed by the same
-run's power bench, which runs at every corner for the VCM rows. Only `SIGNOFF PASS` is signed
-off. Every transistor row below is met; the modulator's run ends in `SIGNOFF OPEN` because the
-rows of the model and the logic are not built yet (`signoff/pending`). The drawn array's own
-configuration, `signoff/dac_array.toml`, ends in `SIGNOFF PASS`.
+Figures marked model come from the error model, with block parameters that its own decks
+simulated at the same corner and mismatch sample; all others are from transistors: the
+schematic of every block, with the main DAC's unit array as its extracted layout (capacitance
+only). They come from the `signoff run` of each configuration that `make test` makes, here the
+CI run (`.ci/run`) of a clean clone of commit 85f725f on 2026-12-21, at tt (1.8 V, 27 C), slow
+(ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low). Only
+`SIGNOFF PASS` is signed off, and that run ended in `SIGNOFF PASS` for both configurations with `signoff/pending` empty.
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
-| Peak SNDR (model) | >= 57 dB | | | | model not built (open) |
-| S-figure (model) | >= 1 | 1.251 at the 60 MHz design pole | | | not yet at the measured GBW and its gain loss (open) |
-| DC code error at -0.5, 0, +0.5 of full scale | ±1 % FS | 0.57, 0.00, -0.43 | 0.57, 0.00, -0.43 | 0.57, 0.00, -0.71 | met |
+| Peak SNDR, worst of five samples (no mismatch), model | >= 57 dB | 59.9 (63.8) | 58.7 (63.5) | 58.9 (63.2) | met |
+| S-figure at the measured GBW and delay, model | >= 1 | 1.131 | 1.102 | 1.026 | met |
+| Model against transistors, quantizer-input rms of the -6 dBFS tone | ±1.5 dB | -1.13 | | | met |
+| DC code error at -0.5, 0, +0.5 of full scale | ±1 % FS | 0.43, 0.00, -0.43 | 0.43, 0.00, -0.29 | 0.57, 0.00, -0.57 | met |
 | Decision errors in the dc runs | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | Longest end-code run, -6 dBFS tone | <= 2 cycles | 0 (no decision error) | | | met |
-| Input offset, 30 samples, mean ± 3 sigma | ±5 mV | -0.17 ± 4.27 mV (no decision error) | | | met |
-| Power | <= 5 mW | 1.70 mW | 1.15 mW | 2.46 mW | met |
+| Input offset, 30 samples, mean ± 3 sigma | ±5 mV | -0.29 ± 4.41 mV (no decision error) | | | met |
+| Power | <= 5 mW | 1.70 mW | 1.15 mW | 2.47 mW | met |
 | First op-amp GBW / PM at its load | >= 60 MHz / 60 deg | 105.6 / 65.1 | 86.6 / 71.3 | 129.0 / 58.1 | met at slow |
 | DAC unit sigma, 30 samples, extracted array | <= 0.25 % | 0.130 % | 0.157 % | 0.114 % | met |
+| Output logic: testbench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met |
+| Output logic, routed: setup / hold slack (ns) and violations | >= 0, 0 | slow Liberty 35.37 / 0.89, fast Liberty 39.34 / 0.28, 0 violations | | | met |
 | Ready after power-up (own row) | <= 2 us | 1.13 | 1.65 | 0.95 | met |
-| Excess loop delay (own row) | 2.5 to 7.5 ns | 4.06 | 6.86 | 2.97 | met |
-| VCM against VDD/2 in the running loop (own row) | ±10 mV | -2.3 | 0.6 | -5.5 | met |
-| Ladder cascode margin / centre (own rows) | >= 100 mV / ±3 mV | 600 / -0.14 | 345 / -0.24 | 744 / -0.02 | met |
-| Comparator offset sigma at the node, 30 samples (own row) | <= 5.71 mV | 4.74 mV | | | met |
+| Excess loop delay (own row) | 2.5 to 7.5 ns | 4.09 | 6.86 | 2.98 | met |
+| Summing node time constant (own row) | <= 1 ns | 0.86 | 0.96 | 0.75 | met |
+| VCM against VDD/2 in the running loop (own row) | ±10 mV | -2.4 | 0.6 | -5.5 | met |
+| Ladder cascode margin / centre (own rows) | >= 100 mV / ±3 mV | 600 / -0.13 | 345 / -0.22 | 744 / -0.03 | met |
+| Comparator offset sigma at the node, 30 samples (own row) | <= 5.71 mV | 3.69 mV | | | met |
 | First op-amp offset sigma, 30 samples (own row) | <= 0.8 mV | 0.77 mV | | | met |
 
 Every other row of `signoff/dsm.toml` (stability of each loop, start-up, tail margins, node
-common mode and time constant, the DAC unit drain during updates) is met at all three corners;
-the datasheet lists them.
+common mode, the DAC unit drain during updates) is met at all three corners, and each of the
+four planted faults is caught (`int2_sink_undersized` by a tail margin, `delay_cap_oversized`
+by the S-figure, `code_by_priority_encoder` by the logic testbench, and `sref_line_on_unit7` in
+the drawn array's configuration); the datasheet lists them. The stretch rows (peak SNDR of
+60 dB, S of 1.2) are printed and missed.
+
+![SNDR against amplitude, model at tt](doc/sndr_tt.png)
 
 ![Output code and spectrum at tt](doc/tone_tt.png)
 
@@ -72,18 +79,20 @@ loop benches run no more cycles than their rows need:
 
 | Bench | Runs | Clocked cycles a run | Minutes a run in CI |
 |---|---|---|---|
-| dc | 9 (three inputs at three corners) | 207 | 27 to 31 |
-| offset | 30 mismatch samples at tt | 21 | 4.7 to 6.0 |
-| tone | 1 at tt | 135 | 22 |
-| power | 3 | 25 | 4.6 to 6.9 |
+| dc | 9 (three inputs at three corners) | 207 | 45 to 52 |
+| offset | 30 mismatch samples at tt | 21 | 7 to 9 |
+| tone (and its model) | 1 at tt | 135 | 38 |
+| power | 3 | 25 | 7 to 9 |
+| model | 3 corners, and 5 mismatch samples at each | none: block decks, then 8192-cycle model runs | 4 to 6 |
 
-Minutes are wall time of each run in the CI run above, with 12 simulations at a time on this
-8-core machine (`make signoff` runs `signoff run -j 12`). signoff starts the benches in the
-order of the rows that name them, so the tone and the offset samples start first and the dc
-runs 11.3 minutes later; the last dc run, at slow, ends 46.4 minutes after the start. The whole
-`.ci/run` took 2,879 s (48 minutes), of which the unit tests took 78 s, the modulator's
-specification check 2,786 s and the array's checks about 15 s. An earlier clean-clone run of the
-same circuit and benches took 2,834 s and gave the same figures.
+Minutes are wall time of each run in the CI run of 85f725f, with 12 simulations at a time on
+this 8-core machine while other simulations, about a tenth of its load, ran beside it. signoff
+starts the benches in the order of the rows that name them, and the model's rows come first, so
+the dc runs started 30 minutes in and the whole `.ci/run` took 5,189 s (86 minutes; the spec check 4,908 s, the faults 160 s). That is over CI's limit
+of 60 minutes. `make test` now runs the unit tests beside the sign-off and 20 simulations at a
+time, so that the dc runs start behind the model and offset runs instead of after them; a loop
+run holds about 0.6 GB, so twenty stay within the machine's memory. The earlier circuit, before
+the model and the logic, took 46 to 48 minutes on an otherwise idle machine.
 
 ## How it was designed
 
