@@ -66,9 +66,8 @@ pytest: layout
 signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
-# the whole test set: unit tests beside the sign-off of every configuration, then what is still open
-test:
-	$(MAKE) -j2 pytest signoff
+# the whole test set: unit tests, then sign-off of every configuration, then what is still open
+test: pytest signoff
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 

@@ -45,7 +45,7 @@ def main():
     bottom.axvline(BAND_HZ, color="grey", ls="--", lw=0.8)
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_ylabel(f"dBFS (Hann, {cycles} points)")
-    figure.suptitle("Transistor loop (schematic, DAC array extracted), tt, -6 dBFS tone at 390.6 kHz")
+    figure.suptitle("Transistor loop (schematic, DAC array extracted), tt, -6 dBFS tone at 390.6 kHz", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.png, dpi=80)
 

@@ -11,9 +11,10 @@ Parameters
 ----------
 
 Unless a row says otherwise, a figure is from the run of ``signoff run signoff/dsm.toml`` that
-``make test`` makes (the CI run of a clean clone of commit 85f725f), on the schematic of every block except the main DAC's unit array, which is
-the extracted layout (capacitance only). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V,
--40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
+``make test`` makes (the CI run of a clean clone of commit 85f725f), on the schematic of every
+block except the main DAC's unit array, which is the extracted layout (capacitance only). The
+corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast
+(ff, 1.98 V, 85 C, resistors and capacitors low).
 Mismatch figures are 30 fixed-seed samples, and five for the model. Rows marked model come from
 the error model (``ctdsm/model.py``) with block parameters that its own decks simulated at the
 same corner and sample; every other row is from transistors.
@@ -187,11 +188,12 @@ point here.
 
 .. image:: sndr_tt.png
 
-Output code and spectrum of the transistor loop at tt with a -6 dBFS tone (``make run``):
+Output code and spectrum of the transistor loop at tt with a -6 dBFS tone (``make run``; the
+picture is from the tone run of the CI run of commit e0b27f3):
 
 .. image:: tone_tt.png
 
-|NTF| over the eight corners of the declared box, with the typical corner's GBW and delay at its
+The magnitude of the NTF over the eight corners of the declared box, with the typical corner's GBW and delay at its
 centre (``make curves``, model):
 
 .. image:: ntf_box.png
@@ -327,8 +329,8 @@ Loop coefficients and sizing
 The coefficients were chosen by S-figure selection over RC within ±20 %, excess delay Ts/10
 within ±50 % and an integrator pole at 60 MHz within ±20 %: c1 = 0.8622, c2 = 0.9858,
 g = 0.02028, d = 0.4050, b = 1.4050, with S = 1.251 at a guaranteed 62.25 dB and a nominal
-peak SNR of 65.84 dB, MSA 0.816 and |NTF(1)| = 0.0197 (model, ``make coefficients``). At each corner the error model evaluates
-S again with the measured GBW (see below).
+peak SNR of 65.84 dB, MSA 0.816 and ``|NTF(1)|`` = 0.0197 (model, ``make coefficients``). At each
+corner the error model evaluates S again with the measured GBW (see below).
 
 .. list-table::
    :header-rows: 1
@@ -424,7 +426,7 @@ formula would give 0.957.
      - 65.4
      - 66.7
      - 62.4
-   * - |NTF(1)| at the measured point
+   * - ``|NTF(1)|`` at the measured point
      - (model)
      - 0.0197
      - 0.0202
@@ -435,7 +437,7 @@ The S-figure is found by the search of ``make coefficients`` over the declared b
 GBW; the pole and the gain loss both follow GBW. The S of the box around Ts/10 is printed too
 (``s_figure_nominal_delay``: 1.135, 1.093 and 1.148). The measured resistor ratios and DC gain
 stay out of S, as they were out of the search: at slow the resonator resistor (W = 0.35 um)
-spreads 2.6 % less than the input resistor (W = 1.41 um), which puts |NTF(1)| at 0.0202, just
+spreads 2.6 % less than the input resistor (W = 1.41 um), which puts ``|NTF(1)|`` at 0.0202, just
 past the search's bound of 0.02. That bound guards the mean code, which the dc rows meet on
 transistors at slow.
 
@@ -495,4 +497,4 @@ signoff/pending is empty. The crossings of the ranges (doc/crossings.rst) met ev
 before the quantizer was changed for the peak SNDR, apart from the first op-amp's phase margin
 at ff, 85 C and 1.62 V (58.4 degrees), which the specification states at the slow corner only;
 ``make crossings`` has not been run since. ``make offset-check`` has not been run. The model's
-|NTF(1)| reads 0.0202 at slow against the coefficient search's bound of 0.02 (see above).
+``|NTF(1)|`` reads 0.0202 at slow against the coefficient search's bound of 0.02 (see above).

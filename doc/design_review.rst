@@ -18,7 +18,7 @@ changed and the test or run that now covers it.
      - Covered by
    * - R1
      - The second integrator's virtual grounds had no common-mode shift and sat at VCM
-       (0.81 V at slow). The lvt PMOS input pair (|Vth| 0.66 to 0.71 V at ss, -40 C) was left
+       (0.81 V at slow). The lvt PMOS input pair (threshold magnitude 0.66 to 0.71 V at ss, -40 C) was left
        with 0 to 60 mV of tail headroom.
      - serious
      - An NMOS sink pair mirrored from iref pulls 0.2 V/R2 from each of the second
@@ -37,9 +37,9 @@ changed and the test or run that now covers it.
        quantizer-side offset and the mean quantization error reach the output. With g near
        0.2 the DC row was missed by up to 1.4 % of full scale.
      - serious
-     - |NTF(1)| <= 0.02 is a fourth requirement of the coefficient search, b = 1 + d stays,
+     - ``|NTF(1)|`` <= 0.02 is a fourth requirement of the coefficient search, b = 1 + d stays,
        and the offset is measured on the closed loop.
-     - ``tests/test_coefficients.py`` (chosen set meets |NTF(1)| <= 0.02); ``offset`` bench.
+     - ``tests/test_coefficients.py`` (chosen set meets ``|NTF(1)|`` <= 0.02); ``offset`` bench.
    * - R4
      - The ELD DAC's common-mode current pulled the summing node about 0.1 V below the
        ladder, which unbalances the dual-pair comparators (gain error of -1.7 % to -5.4 % of

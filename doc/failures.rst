@@ -198,11 +198,11 @@ Error model
   gives 0.9765), and the model puts the pole at the crossover. Scratch runs at tt, not in CI.
 * **The resonator coefficient is 2.6 % high at slow.** The model's rc deck reads R1 9.8 %
   and R_g 7.0 % above nominal at slow, because the narrow (W = 0.35 um) resonator resistor
-  spreads less than the input resistor (W = 1.41 um). |NTF(1)| then reads 0.0202 against the
+  spreads less than the input resistor (W = 1.41 um). ``|NTF(1)|`` then reads 0.0202 against the
   coefficient search's bound of 0.02, with its 1.5 % margin gone. A first model evaluated the
   S-figure with the measured resistor ratios as well, and S fell to 0 at slow because the
   centre of the box broke that bound. The S-figure now takes what the search took (the box
-  around the design RC, the measured GBW and delay), and the model prints |NTF(1)| at the
+  around the design RC, the measured GBW and delay), and the model prints ``|NTF(1)|`` at the
   measured point (dc_ntf). What the bound guards, the mean code, is met on transistors at slow
   (0.57 % of full scale at half scale). Not fixed: a resonator of W = 1.41 um units would need
   about 8.6 mm of resistor a side.
@@ -235,3 +235,17 @@ Error model
   nfet_01v8 bin). The deck runner wrote its own .spiceinit into each run folder, which hid
   signoff's start-up file and its ngbehavior=hsa. Fix: the runner writes none and requires
   SPICE_USERINIT_DIR.
+* **CI ran past its 60 minutes once the model and the logic were in.** The CI run of 85f725f
+  took 5,189 s. The model's eighteen runs (block decks of about 2 minutes, most of it in the
+  ELD and thresholds decks, then the 8192-cycle loops) come first in signoff's queue, because
+  the model's rows come first in the locked limits, and the dc runs only started 30 minutes in.
+  Each loop run then took about 1.5 times its earlier wall time (dc 45 to 52 minutes, offset 7
+  to 9, the tone 33), with about 40 CPU minutes of other simulations on the machine beside it.
+  Running the unit tests beside the sign-off and 20 simulations at a time started the dc runs
+  22 minutes in, and the run of e0b27f3 on an otherwise idle machine took 4,100 s. Not fixed.
+* **The flow failed under a parallel make.** With ``make test`` running the unit tests beside
+  the sign-off through ``make -j2``, the job server and flags in MAKEFLAGS reached the stock
+  flow's make, which stopped with no rule for 2_1_floorplan.sdc. Fix: ``flow/run.sh`` clears
+  MAKEFLAGS and its relatives before it calls the flow (it then passed under ``make -j2``), and
+  ``make test`` runs the unit tests first again.
+

@@ -17,6 +17,10 @@ for tool in make yosys openroad python3; do
     command -v "$tool" > /dev/null || fail "$tool is not on the path"
 done
 
+# A make that calls this script passes its job server and flags on; the stock flow's rules are
+# not safe under them, so it starts clean.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 orfs=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$work" NUM_CORES=2)
 
@@ -37,7 +41,7 @@ for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds
     [[ -s $file ]] || fail "$file is missing"
 done
 
-# slack, one corner to a session
+# slack, one corner loaded in each OpenROAD run
 declare -A slack
 for corner in slow fast; do
     key=${corner^^}_LIB_FILES

@@ -26,7 +26,8 @@ schematic of every block, with the main DAC's unit array as its extracted layout
 only). They come from the `signoff run` of each configuration that `make test` makes, here the
 CI run (`.ci/run`) of a clean clone of commit 85f725f on 2026-12-21, at tt (1.8 V, 27 C), slow
 (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low). Only
-`SIGNOFF PASS` is signed off, and that run ended in `SIGNOFF PASS` for both configurations with `signoff/pending` empty.
+`SIGNOFF PASS` is signed off, and that run ended in `SIGNOFF PASS` for both configurations with
+`signoff/pending` empty.
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
@@ -86,13 +87,18 @@ loop benches run no more cycles than their rows need:
 | model | 3 corners, and 5 mismatch samples at each | none: block decks, then 8192-cycle model runs | 4 to 6 |
 
 Minutes are wall time of each run in the CI run of 85f725f, with 12 simulations at a time on
-this 8-core machine while other simulations, about a tenth of its load, ran beside it. signoff
+this 8-core machine while other simulations of about 40 CPU minutes ran beside it. signoff
 starts the benches in the order of the rows that name them, and the model's rows come first, so
-the dc runs started 30 minutes in and the whole `.ci/run` took 5,189 s (86 minutes; the spec check 4,908 s, the faults 160 s). That is over CI's limit
-of 60 minutes. `make test` now runs the unit tests beside the sign-off and 20 simulations at a
-time, so that the dc runs start behind the model and offset runs instead of after them; a loop
-run holds about 0.6 GB, so twenty stay within the machine's memory. The earlier circuit, before
-the model and the logic, took 46 to 48 minutes on an otherwise idle machine.
+the dc runs started 30 minutes in and the whole `.ci/run` took 5,189 s (86 minutes; the spec
+check 4,908 s, the faults 160 s). That is over CI's limit of 60 minutes. `make signoff` now
+runs 20 simulations at a time, so that the dc runs start behind the model and offset runs
+instead of after them; a loop run holds about 0.6 GB, so twenty stay within the machine's
+memory. The earlier circuit, before the model and the logic, took 46 to 48 minutes on an
+otherwise idle machine. The run of e0b27f3, with nothing else on the machine and the unit tests
+beside the sign-off under a parallel make, started its dc runs 22 minutes in and took 4,100 s
+(68 minutes), also over the limit. In it the flow failed, because the parallel make's flags
+reached the stock flow's own make; the flow script now clears them, and the unit tests run
+before the sign-off again.
 
 ## How it was designed
 
@@ -156,7 +162,8 @@ planted in copies of the top cell, and writes doc/offset_check.rst; it has not b
 ## Commands
 
 Both commands start from a fresh clone on a machine with the SKY130 kit in `$PDK_ROOT`,
-ngspice, xschem, Magic and the `signoff` tool.
+ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME` and the
+`signoff` tool.
 
 ```
 make run     # the modulator at typical with a -6 dBFS tone; writes doc/tone_tt.png
