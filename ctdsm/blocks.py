@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import coefficients, sizing
 from .model import Circuit, design_rc
+from .simulate import thresholds_of
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
@@ -106,7 +107,7 @@ def circuit_of(found, table):
     """The model's circuit from the figures of every deck, {deck: {figure: value}}."""
     sizes = sizing.size(table)
     r1, c1, rg, r2, c2 = require(found.get("rc", {}), "rc", "r1_kohm", "c1_pf", "rg_kohm", "r2_kohm", "c2_pf")
-    rc_design = design_rc(table)
+    rc_design = design_rc(sizes)
     rc_ratio = (r1 * 1e3 * c1 * 1e-12 / rc_design[0], r2 * 1e3 * c2 * 1e-12 / rc_design[1])
     resonator_ratio = (r1 * 1e3 / sizes.r1_ohm) / (rg * 1e3 / sizes.resonator_ohm)
 
@@ -118,7 +119,7 @@ def circuit_of(found, table):
     units = require(found.get("dac_units", {}), "dac_units", *(f"unit_{k}_ua" for k in range(1, 8)))
     nominal_ua = sizing.VREF / (sizing.R_REF_OHM / sizing.R1_OHM * r1 * 1e3) * 1e6
     thresholds = require(found.get("thresholds", {}), "thresholds", *(f"threshold_{k}_mv" for k in range(1, 8)))
-    ideal = [(k - 4) * 2.0 / 7.0 for k in range(1, 8)]
+    ideal = thresholds_of()
     (noise_uv,) = require(found.get("noise", {}), "noise", "noise_uv")
 
     return Circuit(

@@ -1,8 +1,9 @@
 """Continuous-time loop filters and their exact sampled-data noise transfer function.
 
 Time is normalised to the sampling period Ts. Each integrator is c/(s Ts) followed by a
-parasitic pole 1/(1 + s tp), and may leak at a rate set by its op-amp's DC gain. The main DAC and the direct path are NRZ and switch tau after
-the sampling edge, so at the sampling instant both still hold the previous code.
+parasitic pole 1/(1 + s tp), and may leak at a rate set by its op-amp's DC gain. The main DAC
+and the direct path are NRZ and switch tau after the sampling edge, so at the sampling instant
+both still hold the previous code.
 """
 
 from dataclasses import dataclass, field, replace

@@ -62,14 +62,14 @@ class Nominal:
     guaranteed_snr_db: float
 
 
-def design_rc(table):
-    sizes = sizing.size(table)
+def design_rc(sizes):
+    """Each integrator's design RC in seconds."""
     return (sizes.r1_ohm * sizes.c1_f, sizes.r2_ohm * sizes.c2_f)
 
 
 def nominal_of(table):
     loop = table["loop"]
-    return Nominal((loop["c1"], loop["c2"]), loop["g"], loop["d"], design_rc(table),
+    return Nominal((loop["c1"], loop["c2"]), loop["g"], loop["d"], design_rc(sizing.size(table)),
                    1.0 / table["design"]["sample_rate_hz"], table["figures"]["guaranteed_snr_db"])
 
 

@@ -8,14 +8,17 @@ from .loop import _held_input, state_space
 LEVELS = 7  # 3 bits: v in {+-1/7, +-3/7, +-5/7, +-1}
 
 
+def thresholds_of(offsets=None):
+    """The seven thresholds at 0, +-2/7, +-4/7, +-6/7, plus their errors (lowest first) when given."""
+    thresholds = np.arange(-3, 4) * 2.0 / LEVELS
+    return thresholds if offsets is None else thresholds + np.asarray(offsets)
+
+
 def quantize(y, offsets=None):
-    """3-bit mid-rise quantizer of full scale 1, thresholds at 0, +-2/7, +-4/7, +-6/7.
+    """3-bit mid-rise quantizer of full scale 1.
 
     offsets, when given, are the seven thresholds' errors (thermometer order, lowest first)."""
-    thresholds = np.arange(-3, 4) * 2.0 / LEVELS
-    if offsets is not None:
-        thresholds = thresholds + np.asarray(offsets)
-    ones = int(np.sum(y > thresholds))
+    ones = int(np.sum(y > thresholds_of(offsets)))
     return (2 * ones - LEVELS) / LEVELS, ones
 
 
@@ -38,7 +41,7 @@ def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=N
     if amplitude:
         tone = np.linalg.solve(1j * omega * np.eye(size) - a, (np.exp(1j * omega) * np.eye(size) - phi) @ bu)
     units = np.ones(LEVELS) if weights is None else np.asarray(weights, dtype=float)
-    thresholds = np.arange(-3, 4) * 2.0 / LEVELS + (0.0 if offsets is None else np.asarray(offsets))
+    thresholds = thresholds_of(offsets)
     dac_levels = [(np.sum(units[:count]) - np.sum(units[count:])) / LEVELS for count in range(LEVELS + 1)]
 
     # input at each sampling instant, and its drive of the state over the following cycle

@@ -21,7 +21,7 @@ TONE_FS = 0.5                 # as in the tone deck
 TONE_HZ = 390.625e3
 
 
-def model_window(nominal, circuit, start, first, settle, cycles, period):
+def model_window(nominal, circuit, start, first, cycles, period):
     """The model's y over the measured window, started from zero state at the clock edge start
     (the last one before RST falls); first is the window's first edge."""
     skip = int(round((first - start) / period))
@@ -67,13 +67,13 @@ def main(argv=None):
         if len(before) == 0:
             raise readout.ReadoutError("no clock edge before RST falls")
         period = 1.0 / table["design"]["sample_rate_hz"]
-        y_model = model_window(model.nominal_of(table), circuit, float(before[-1]), float(span.edges[0]),
-                               arguments.settle, arguments.cycles, period)
+        nominal = model.nominal_of(table)
+        y_model = model_window(nominal, circuit, float(before[-1]), float(span.edges[0]), arguments.cycles, period)
     except (blocks.BlockError, readout.ReadoutError, coefficients.CoefficientError, OSError) as error:
         print(f"error: {error}")
         return 1
 
-    for line in model.parameter_lines(model.nominal_of(table), circuit):
+    for line in model.parameter_lines(nominal, circuit):
         print(line)
     print(f"qrms_model_db = {rms_db(y_model):.4f}")
     print(f"qrms_error_db = {rms_db(y_model) - rms_db(y_transistors):.4f}")
