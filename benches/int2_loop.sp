@@ -26,8 +26,10 @@ rx1p x1p inp 100
 rx1n x1n inn 100
 * A very slow servo on the differential input holds the outputs centred against the op-amp's
 * offset, as the running loop does, so that a mismatch sample keeps the op-amp in its linear
-* range. Its loop gain is below 1e-7 from 10 Hz up, so it leaves every AC figure alone.
-gservo servo 0 outp outn 1n
+* range. Its loop gain is below 1e-7 from 10 Hz up, so it leaves every AC figure alone. In the
+* output-range sweep it holds the differential output at TARGET instead.
+vtarget target 0 0
+bservo servo 0 i=1n*(v(outp)-v(outn)-v(target))
 cservo servo 0 1
 rservo servo 0 1t
 vsum sum 0 {vdd/2}
@@ -128,5 +130,54 @@ if cm_pm_deg > 180
   let cm_pm_deg = 0
 end
 print cm_gbw_mhz cm_pm_deg
+
+* differential output range at this load: the servo walks the output across the supply, and the
+* range ends where the op-amp's incremental gain has fallen to half of its value at the centre.
+* The tight tolerances keep the microvolts at the op-amp's inputs out of the solver's noise.
+option reltol=1e-6 vntol=1e-10 abstol=1e-15
+dc vtarget -2 2 0.01
+let out_diff = v(outp) - v(outn)
+let gain = abs(deriv(out_diff)/deriv(v(aip) - v(ain)))
+let points = length(out_diff)
+let centre = 0
+let index = 1
+while index lt points
+  if abs(out_diff[index]) lt abs(out_diff[centre])
+    let centre = index
+  end
+  let index = index + 1
+end
+let half_gain = gain[centre]/2
+let upper = centre
+let lower = centre
+let walking = 1
+while walking
+  let walking = 0
+  if upper lt points - 1
+    if gain[upper + 1] ge half_gain
+      let upper = upper + 1
+      let walking = 1
+    end
+  end
+end
+let walking = 1
+while walking
+  let walking = 0
+  if lower gt 0
+    if gain[lower - 1] ge half_gain
+      let lower = lower - 1
+      let walking = 1
+    end
+  end
+end
+if upper eq points - 1 or lower eq 0
+  echo "error: the op-amp's gain stays above half at an end of the output sweep"
+else
+  let output_range_v = out_diff[upper]
+  if -out_diff[lower] lt output_range_v
+    let output_range_v = -out_diff[lower]
+  end
+  echo "output_range_v = $&output_range_v"
+end
 .endc
 .end
