@@ -43,14 +43,8 @@ rd5 dsrc5 d5 1k
 rd6 dsrc6 d6 1k
 rd7 dsrc7 d7 1k
 
-* retime flops drive both DACs
-xff1 clk d1 0 0 vdd vdd t1 sky130_fd_sc_hd__dfxtp_1
-xff2 clk d2 0 0 vdd vdd t2 sky130_fd_sc_hd__dfxtp_1
-xff3 clk d3 0 0 vdd vdd t3 sky130_fd_sc_hd__dfxtp_1
-xff4 clk d4 0 0 vdd vdd t4 sky130_fd_sc_hd__dfxtp_1
-xff5 clk d5 0 0 vdd vdd t5 sky130_fd_sc_hd__dfxtp_1
-xff6 clk d6 0 0 vdd vdd t6 sky130_fd_sc_hd__dfxtp_1
-xff7 clk d7 0 0 vdd vdd t7 sky130_fd_sc_hd__dfxtp_1
+* the retime flops drive both DACs
+xretime vdd 0 clk d1 d2 d3 d4 d5 d6 d7 t1 t2 t3 t4 t5 t6 t7 retime
 
 * main DAC into virtual grounds held at VCM - 0.2 V, with the 20 kOhm input resistors
 xmain vdd 0 t1 t2 t3 t4 t5 t6 t7 outp outn iref iret main_dac
