@@ -200,81 +200,79 @@ C {devices/opin.sym} 720 -420 0 0 {name=p9 lab=RP3}
 C {devices/opin.sym} 720 60 0 0 {name=p10 lab=RN1}
 C {devices/opin.sym} 720 180 0 0 {name=p11 lab=RN2}
 C {devices/opin.sym} 720 300 0 0 {name=p12 lab=RN3}
-T {Ladder: 2 I_u through steps that shorten toward the ends, centre tap on VCM} -240 -760 0 0 0.5 0.5 {}
-T {The comparators read the outer taps wide (3, 6 and 10 % at tt without this), so the taps sit at} -240 -700 0 0 0.2 0.2 {}
-T {55.2, 108.0 and 155.1 mV differential to put the thresholds at 57.1, 114.3 and 171.4 mV} -240 -675 0 0 0.2 0.2 {}
+T {Ladder: 2 I_u through six equal steps, centre tap on VCM} -240 -760 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -520 0 0 {name=M1 L=4 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -520 0 0 {name=M2 L=4 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -520 0 0 {name=M3 L=4 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt, W/L = 4: VSG is 0.74 V typical and up to 0.92 V at ss and -40 C,} 600 -600 0 0 0.2 0.2 {}
 T {so the iref cascode on ILP keeps 0.29 V or more} 600 -575 0 0 0.2 0.2 {}
 T {M1 is the diode, M2 and M3 the 2 I_u output} 600 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 120 -360 0 0 {name=R1 W=1.41 L=34.66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 120 -360 0 0 {name=R1 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 -360 0 0 {name=l1 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 220 -360 0 0 {name=R2 W=1.41 L=34.66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 -360 0 0 {name=R2 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 180 -360 0 0 {name=l2 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 320 -360 0 0 {name=R3 W=1.41 L=34.66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -360 0 0 {name=R3 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 -360 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -360 0 0 {name=R4 W=1.41 L=34.66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 -360 0 0 {name=R4 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 -360 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 -360 0 0 {name=R5 W=1.41 L=34.66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 -360 0 0 {name=R5 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 -360 0 0 {name=l5 lab=VSS}
-T {five units of 8.26 kOhm (L = 34.66), a 1.65 kOhm step of 23.6 mV} -230 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 120 -240 0 0 {name=R6 W=1.41 L=38.92 model=res_high_po spiceprefix=X mult=1}
+T {five units of 10 kOhm (L = 42.2), a 2 kOhm step of 28.6 mV} -230 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 -240 0 0 {name=R6 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 -240 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 220 -240 0 0 {name=R7 W=1.41 L=38.92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 -240 0 0 {name=R7 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 180 -240 0 0 {name=l7 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 320 -240 0 0 {name=R8 W=1.41 L=38.92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -240 0 0 {name=R8 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 -240 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -240 0 0 {name=R9 W=1.41 L=38.92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 -240 0 0 {name=R9 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 -240 0 0 {name=R10 W=1.41 L=38.92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 -240 0 0 {name=R10 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 -240 0 0 {name=l10 lab=VSS}
-T {five units of 9.24 kOhm (L = 38.92), a 1.85 kOhm step of 26.4 mV} -230 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 120 -120 0 0 {name=R11 W=1.41 L=40.74 model=res_high_po spiceprefix=X mult=1}
+T {five units of 10 kOhm (L = 42.2), a 2 kOhm step of 28.6 mV} -230 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 -120 0 0 {name=R11 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 -120 0 0 {name=l11 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 220 -120 0 0 {name=R12 W=1.41 L=40.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 -120 0 0 {name=R12 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 180 -120 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 320 -120 0 0 {name=R13 W=1.41 L=40.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 -120 0 0 {name=R13 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 -120 0 0 {name=l13 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -120 0 0 {name=R14 W=1.41 L=40.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 -120 0 0 {name=R14 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 -120 0 0 {name=R15 W=1.41 L=40.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 -120 0 0 {name=R15 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 -120 0 0 {name=l15 lab=VSS}
-T {five units of 9.66 kOhm (L = 40.74), a 1.93 kOhm step of 27.6 mV} -230 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 120 0 0 0 {name=R16 W=1.41 L=40.74 model=res_high_po spiceprefix=X mult=1}
+T {five units of 10 kOhm (L = 42.2), a 2 kOhm step of 28.6 mV} -230 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 0 0 0 {name=R16 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 220 0 0 0 {name=R17 W=1.41 L=40.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 0 0 0 {name=R17 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l17 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=R18 W=1.41 L=40.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=R18 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=R19 W=1.41 L=40.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=R19 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l19 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 0 0 0 {name=R20 W=1.41 L=40.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 0 0 0 {name=R20 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l20 lab=VSS}
-T {five units of 9.66 kOhm (L = 40.74), a 1.93 kOhm step of 27.6 mV} -230 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 120 120 0 0 {name=R21 W=1.41 L=38.92 model=res_high_po spiceprefix=X mult=1}
+T {five units of 10 kOhm (L = 42.2), a 2 kOhm step of 28.6 mV} -230 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 120 0 0 {name=R21 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 120 0 0 {name=l21 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 220 120 0 0 {name=R22 W=1.41 L=38.92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 120 0 0 {name=R22 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 180 120 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 320 120 0 0 {name=R23 W=1.41 L=38.92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 120 0 0 {name=R23 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 120 0 0 {name=l23 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 120 0 0 {name=R24 W=1.41 L=38.92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 120 0 0 {name=R24 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 120 0 0 {name=R25 W=1.41 L=38.92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 120 0 0 {name=R25 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 120 0 0 {name=l25 lab=VSS}
-T {five units of 9.24 kOhm (L = 38.92), a 1.85 kOhm step of 26.4 mV} -230 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 120 240 0 0 {name=R26 W=1.41 L=34.66 model=res_high_po spiceprefix=X mult=1}
+T {five units of 10 kOhm (L = 42.2), a 2 kOhm step of 28.6 mV} -230 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 240 0 0 {name=R26 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 240 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 220 240 0 0 {name=R27 W=1.41 L=34.66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 240 0 0 {name=R27 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 180 240 0 0 {name=l27 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 320 240 0 0 {name=R28 W=1.41 L=34.66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 240 0 0 {name=R28 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 240 0 0 {name=R29 W=1.41 L=34.66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 240 0 0 {name=R29 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 520 240 0 0 {name=R30 W=1.41 L=34.66 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 240 0 0 {name=R30 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 240 0 0 {name=l30 lab=VSS}
-T {five units of 8.26 kOhm (L = 34.66), a 1.65 kOhm step of 23.6 mV} -230 230 0 0 0.2 0.2 {}
+T {five units of 10 kOhm (L = 42.2), a 2 kOhm step of 28.6 mV} -230 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 600 -30 0 0 {name=R31 W=0.5 L=5 model=res_generic_m1 mult=1}
 T {metal1 strap, 1.25 Ohm} 620 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M4 L=4 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
