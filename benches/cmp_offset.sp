@@ -24,7 +24,21 @@ rinn inn_src inn 4k
 rrefp vcm refp 2k
 rrefn vcm refn 2k
 
-xdut vdd 0 clkb inp inn refp refn q qb cmp
+* preamplifier tail bias: the unit current that iref would deliver into a twin of the ladder's ILN diode
+vref vref 0 0.5
+vsense vref ref1 0
+xrref1 ref1 ref2 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrref2 ref2 ref3 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrref3 ref3 ref4 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrref4 ref4 ref5 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrref5 ref5 ref6 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrref6 ref6 ref7 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xrref7 ref7 0 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+fsource vdd bn vsense 1
+rsource vdd bn 10meg
+xdiode bn bn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+
+xdut vdd 0 clkb inp inn refp refn bn q qb cmp
 xretime vdd 0 clkd q 0 0 0 0 0 0 t1 t2 t3 t4 t5 t6 t7 retime
 
 * a 50 ps step limit; 0.5 ns reads a 12 mV offset 0.7 mV larger

@@ -45,7 +45,7 @@ rcinp cinp_src cinp 4k
 rcinn vcm cinn 4k
 rcrefp vcm crefp 2k
 rcrefn vcm crefn 2k
-xcin vdd 0 clkb cinp cinn crefp crefn cq cqb cmp
+xcin vdd 0 clkb cinp cinn crefp crefn iln cq cqb cmp
 
 * deck parameters read back by the control block
 vtclk par_tclk 0 {tclk}
