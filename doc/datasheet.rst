@@ -418,9 +418,9 @@ formula would give 0.957.
      - 0.9981
    * - Outer thresholds, comparators 1 and 7 (mV, ideal ±171.4)
      - thresholds
-     - ±164.4
-     - ±174.4
-     - ±160.8
+     - ±172.7
+     - ±171.7
+     - ±173.2
    * - In-band input-referred noise (uV rms)
      - noise
      - 65.4
@@ -452,10 +452,12 @@ the DAC units take 59 % of the noise power, the reference current 14 %, the DAC 
 11 %, the input resistors 10 % and the op-amp 7 %.
 
 The thresholds deck finds each comparator's threshold by bisection on a DC input at the summing
-node, with the real ladder and clock. The StrongARM reads a tap difference wide, the more so
-the larger it is, so the ladder's steps shorten toward the ends (taps at 55.2, 108.0 and
-155.1 mV) and the comparator pairs are 1.3 um long. The outer thresholds then sit 4 % inside
-their ideal place at tt and 6 % at fast, and 2 % outside at slow.
+node, with the real ladder and clock. Each comparator is a static preamplifier (the signal and
+reference pairs on fixed tails into resistor loads) in front of a StrongARM, so no clocked gate
+sits on the summing node or on a ladder tap, and the ladder has six equal steps. The threshold
+error deck measures the same thresholds with the summer and the ELD DAC on the node, driven from
+the input and the two integrator outputs through 50 Ohm; its worst error is the threshold_error
+row (0.26 mV at tt, schematic, commit of this change).
 
 Main DAC unit array
 -------------------

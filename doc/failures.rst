@@ -249,3 +249,36 @@ Error model
   MAKEFLAGS and its relatives before it calls the flow (it then passed under ``make -j2``), and
   ``make test`` runs the unit tests first again.
 
+
+Quantizer kickback
+------------------
+
+* **The outer thresholds read wide because the StrongARMs pulled the summing node's common mode
+  down during the decision.** With equal ladder steps the thresholds deck read comparator 7 at
+  183.7 mV at tt and 196.4 mV at slow against 171.4 mV. Scratch runs at the same input (tt) showed
+  the node's common mode 60 to 67 mV below VCM between 0.15 and 0.6 ns after CLKB, and the
+  ladder taps' only about 40 mV below. The fourteen input gates on the node turn on at the edge and
+  go into triode as DP and DN fall, and the node gives their channel charge through 2.43 kOhm. A
+  signal pair at a lower common mode than the reference pair has less gm, so a tap difference needs
+  a larger input to balance it, in proportion to the tap. That is why the error grew toward the
+  ends, and why it grew at slow, where the overdrive is smallest and the resistors are highest.
+  Scratch runs that held only the node's common mode (an ideal common-mode clamp) read 170.3 mV at
+  tt, and a 10 pF capacitor across the node (differential only) read 170.9 mV with the old ladder,
+  worse than 164.4 mV. Attempts, comparator 7 with equal steps:
+
+  1. Kickback dummies on CLK (M15 to M18) at 2/3 and 1 times the input device's width: 166.4 and
+     156.0 mV at tt, 193.9 and 187.5 mV at slow. No width follows both corners.
+  2. Cross-coupled dummies from each input to the opposite drain node (W = 3.5, L = 1.3), with the
+     old dummies: 179.1 mV at tt, 183.7 mV at slow.
+  3. Current-source tails in place of the tail switches: 164.1 to 166.0 mV at tt, but 168.8 and
+     181.4 mV with the node driven through 10 Ohm, so the pairs' own balance went wrong.
+  4. Without the dummies on CLK and with the node driven through 10 Ohm the threshold fell to
+     97.8 mV: the reference pair's kick into the ladder is as large, and the dummies' width had
+     been set to balance the two kicks at tt.
+
+  Fix: a static preamplifier in front of each StrongARM. Its two pairs (the old input devices,
+  always on with a fixed tail from the ladder's ILN mirror) sum the input and the taps into
+  15 to 20 kOhm loads, and the StrongARM's own pair reads the preamplifier's outputs. No clocked
+  gate sits on the summing node or on a tap, and a fixed tail sets each pair's gm whatever its
+  common mode. The ladder has equal steps again. The thresholds deck then read comparator 7 at
+  172.7, 171.7 and 173.2 mV at tt, slow and fast.

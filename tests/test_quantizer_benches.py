@@ -34,9 +34,9 @@ def test_comparator_offset_follows_a_known_input_shift(tmp_path):
 
 
 def test_ladder_figures_follow_known_shifts(tmp_path):
-    """1 uA into the top of the string moves its midpoint by half the upper half's 5.43 kOhm (steps of 1.93, 1.85
-    and 1.65 kOhm); a source between iref and the ladder takes a known voltage off one cascode, and the printed
-    margin follows whichever side is smaller."""
+    """1 uA into the top of the string moves its midpoint by half the upper half's 6 kOhm (three steps of 2 kOhm);
+    a source between iref and the ladder takes a known voltage off one cascode, and the printed margin follows
+    whichever side is smaller."""
     ladder = "xladder vdd 0 vcm iladp oladn r0 rp1 rp2 rp3 rn1 rn2 rn3 ladder"
     figures = simulate(tmp_path, {
         "headroom_plain": copied("headroom.sp"),
@@ -46,7 +46,7 @@ def test_ladder_figures_follow_known_shifts(tmp_path):
         "headroom_bottom_high": edited("headroom.sp", ladder, ladder.replace(" oladn ", " iln ") + "\nvtest oladn iln 0.4"),
     })
     plain = figures["headroom_plain"]
-    shift_mv = 1e-6 * (1932 + 1848 + 1652) / 2 * 1e3
+    shift_mv = 1e-6 * 3 * 2000 / 2 * 1e3
     assert figures["headroom_into_top"]["ladder_centre_mv"] - plain["ladder_centre_mv"] == pytest.approx(shift_mv, abs=0.2)
     assert figures["headroom_out_of_bottom"]["ladder_centre_mv"] - plain["ladder_centre_mv"] == pytest.approx(-shift_mv, abs=0.2)
 
@@ -75,3 +75,34 @@ def test_op_amp_offset_follows_a_known_input_shift(tmp_path):
     assert figures["ota_inp_low"]["offset_mv"] - plain == pytest.approx(5.0, abs=0.1)
     assert figures["ota_inn_low"]["offset_mv"] - plain == pytest.approx(-5.0, abs=0.1)
     assert "offset_mv" not in figures["ota_unbiased"]
+
+
+def quantizer_with_tap_shifts(top, bottom):
+    """The threshold error deck with the quantizer inline and a source in series with comparator 7's REFP (top)
+    and comparator 1's REFP (bottom), which move those two thresholds by the same amounts."""
+    quantizer = (ROOT / "spice" / "quantizer.spice").read_text()
+    for comparator, tap, shift in ((7, "RP3", top), (1, "RN3", bottom)):
+        line = next(line for line in quantizer.splitlines() if line.startswith(f"xcmp{comparator} "))
+        fields = line.split()
+        assert fields[6] == tap, f"comparator {comparator} has {fields[6]} on REFP"
+        fields[6] = f"{tap}_shifted"
+        quantizer = quantizer.replace(line, " ".join(fields) + f"\nvshift{comparator} {tap}_shifted {tap} {shift}")
+    return edited("threshold_error.sp", f".include {ROOT}/spice/quantizer.spice", quantizer)
+
+
+def test_threshold_error_picks_the_worst_signed_threshold(tmp_path):
+    """Shifted taps move comparators 7 and 1; the worst error is the larger shift with its sign, whichever
+    comparator holds it, and a quantizer with no clock prints no figure."""
+    figures = simulate(tmp_path, {
+        "error_bottom_worst": quantizer_with_tap_shifts("8m", "-10m"),
+        "error_top_worst": quantizer_with_tap_shifts("10m", "-8m"),
+        "error_no_clock": edited("threshold_error.sp", "xq vdd 0 clkb ", "xq vdd 0 0 "),
+    })
+
+    # the plain deck reads within 2 mV at tt
+    bottom, top = figures["error_bottom_worst"], figures["error_top_worst"]
+    assert bottom["threshold_1_mv"] == pytest.approx(-400 / 7 * 3 - 10, abs=2)
+    assert bottom["threshold_7_mv"] == pytest.approx(400 / 7 * 3 + 8, abs=2)
+    assert bottom["threshold_error_mv"] == pytest.approx(-10, abs=2)
+    assert top["threshold_error_mv"] == pytest.approx(10, abs=2)
+    assert "threshold_error_mv" not in figures["error_no_clock"]

@@ -15,12 +15,12 @@ C {devices/ipin.sym} -400 -240 0 0 {name=p8 lab=BN}
 C {devices/opin.sym} -400 -220 0 0 {name=p9 lab=Q}
 C {devices/opin.sym} -400 -200 0 0 {name=p10 lab=QB}
 T {static preamplifier: the summing node and the ladder see no clocked device} -400 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -650 0 0 {name=R1 W=1.41 L=63.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -650 0 0 {name=R1 W=1.41 L=84.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -680 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 -620 0 0 {name=l2 lab=PA}
 C {devices/lab_pin.sym} -20 -650 0 0 {name=l3 lab=VSS}
-T {15 kOhm: about 0.3 V below VDD at 20 uA} 50 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -650 0 0 {name=R2 W=1.41 L=63.3 model=res_high_po spiceprefix=X mult=1}
+T {20 kOhm: 0.46 V below VDD at 23 uA, gain about 3} 50 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -650 0 0 {name=R2 W=1.41 L=84.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -680 0 0 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 400 -620 0 0 {name=l5 lab=PB}
 C {devices/lab_pin.sym} 380 -650 0 0 {name=l6 lab=VSS}
@@ -49,13 +49,13 @@ C {devices/lab_pin.sym} 1180 -500 0 0 {name=l20 lab=REFP}
 C {devices/lab_pin.sym} 1220 -470 0 0 {name=l21 lab=TR}
 C {devices/lab_pin.sym} 1220 -500 0 0 {name=l22 lab=VSS}
 T {matches M13} 1250 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -350 0 0 {name=M15 L=1 W=6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -350 0 0 {name=M15 L=1 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -380 0 0 {name=l23 lab=TS}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l24 lab=BN}
 C {devices/lab_pin.sym} 20 -320 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l26 lab=VSS}
-T {three times the ladder diode (I_u), so 3 I_u; a fixed tail holds gm whatever the common mode} 50 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -350 0 0 {name=M16 L=1 W=6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+T {23 uA from the ladder diode (I_u at W/L = 2); a fixed tail holds gm whatever the common mode} 50 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -350 0 0 {name=M16 L=1 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -380 0 0 {name=l27 lab=TR}
 C {devices/lab_pin.sym} 780 -350 0 0 {name=l28 lab=BN}
 C {devices/lab_pin.sym} 820 -320 0 0 {name=l29 lab=VSS}
@@ -110,13 +110,13 @@ C {devices/lab_pin.sym} 1180 50 0 0 {name=l60 lab=CLK}
 C {devices/lab_pin.sym} 1220 80 0 0 {name=l61 lab=DN}
 C {devices/lab_pin.sym} 1220 50 0 0 {name=l62 lab=VDD}
 T {reset of DN} 1250 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M9 L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M9 L=0.5 W=6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l63 lab=DP}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l64 lab=PB}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l65 lab=TAILS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l66 lab=VSS}
-T {1.5 um2: its offset divides by the preamp's gain of about 2.5} 50 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M10 L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+T {3 um2: its offset divides by the preamplifier gain of about 3} 50 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M10 L=0.5 W=6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l67 lab=DN}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l68 lab=PA}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l69 lab=TAILS}
