@@ -2,7 +2,9 @@
 .include ../spice/dsm.spice
 
 .param vin_fs=0 tone_fs=0 tone_hz=195.3125k
-.param t_clock=1.75u t_release=2u
+* RST falls halfway between two rising clock edges, so every reader agrees on the last edge
+* before the release and on the first one after it
+.param t_clock=1.75u t_release={t_clock + 275n}
 * measured window: settle cycles after the release, then cycles, then two spare ones
 .param settle=5 cycles=200
 .param t_stop={t_release + (settle + cycles + 2)*50n}
