@@ -7,11 +7,13 @@ import math
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import coefficients, sizing
-from .model import Circuit, design_rc
-from .simulate import thresholds_of
+import numpy as np
+
+from . import coefficients, design, sizing
+from .simulate import LEVELS, thresholds_of
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
@@ -23,6 +25,7 @@ DECKS = {
     "eld": ("benches/eld.sp", {"t_clock": "50n", "t_edge": "0.24u"}),
     "noise": ("benches/noise.sp", {}),
     "thresholds": ("benches/thresholds.sp", {}),
+    "summing_node": ("benches/summing_node.sp", {}),
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.IGNORECASE)
@@ -31,6 +34,34 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vecto
 
 class BlockError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Circuit:
+    """The analog errors of the loop at one corner and sample; the defaults are an ideal circuit.
+
+    The summing node's a, b and d are in units of y, whose size at the node is node_scale_v; None
+    takes the design's value."""
+
+    rc_ratio: tuple = (1.0, 1.0)          # each integrator's RC over its design value
+    resonator_ratio: float = 1.0          # g over its design value
+    gbw_hz: tuple = (math.inf, math.inf)  # each op-amp's gain-bandwidth product at its load
+    pole_hz: tuple = (math.inf, math.inf) # each integrator's loop crossover, beta GBW
+    dc_gain: tuple = (math.inf, math.inf) # each op-amp's loaded DC gain, V/V
+    delay_ts: float = design.NOMINAL_DELAY
+    dac_units: tuple = (1.0,) * LEVELS    # main-DAC units over VREF/R_ref
+    thresholds: tuple = (0.0,) * LEVELS   # threshold errors, lowest first, full-scale units
+    noise_fs: float = 0.0                 # in-band input-referred noise rms, full-scale units
+    a: tuple = None                       # node gains from x1 and x2
+    b: float = None                       # node gain from the input
+    d: float = None                       # direct path, the mean ELD unit
+    eld_units: tuple = (1.0,) * LEVELS    # ELD units over their mean
+    node_scale_v: float = sizing.ALPHA    # differential node volts per unit of y
+
+
+def design_rc(sizes):
+    """Each integrator's design RC in seconds."""
+    return (sizes.r1_ohm * sizes.c1_f, sizes.r2_ohm * sizes.c2_f)
 
 
 def setting(name):
@@ -121,6 +152,7 @@ def circuit_of(found, table):
     thresholds = require(found.get("thresholds", {}), "thresholds", *(f"threshold_{k}_mv" for k in range(1, 8)))
     ideal = thresholds_of()
     (noise_uv,) = require(found.get("noise", {}), "noise", "noise_uv")
+    node = summing_node(found.get("summing_node", {}), table, sizes)
 
     return Circuit(
         rc_ratio=rc_ratio,
@@ -130,9 +162,42 @@ def circuit_of(found, table):
         dc_gain=(10 ** (gain1 / 20), 10 ** (gain2 / 20)),
         delay_ts=eld_ns * 1e-9 * table["design"]["sample_rate_hz"],
         dac_units=tuple(unit / nominal_ua for unit in units),
-        thresholds=tuple(mv / 1e3 / sizing.ALPHA - level for mv, level in zip(thresholds, ideal)),
+        thresholds=tuple(mv / 1e3 / node["node_scale_v"] - level for mv, level in zip(thresholds, ideal)),
         noise_fs=noise_uv * 1e-6 / sizing.FULL_SCALE,
+        **node,
     )
+
+
+def summing_node(figures, table, sizes):
+    """The node's a, b, d, ELD units and scale from the summing-node deck's figures.
+
+    Every path's volts a unit at the node (its gain times the volts of one unit at its pin, over its
+    design coefficient) would be the same in the designed summer. Their mean is the node's scale,
+    and what is left of each path is its coefficient. A unit of y is then the scale's volts at the
+    node, for the thresholds and the transistors' node alike."""
+    loop = table["loop"]
+    gain_input, gain_int1, gain_int2 = require(figures, "summing_node", "gain_input", "gain_int1", "gain_int2")
+    steps = np.array(require(figures, "summing_node", *(f"eld_step_{k}_mv" for k in range(1, LEVELS + 1)))) / 1e3
+
+    # volts at the node for one unit at each pin; an ELD unit moves the node by 2/7 of d a unit
+    volts = {
+        "input": gain_input * sizing.FULL_SCALE,
+        "int1": gain_int1 * sizes.output_scale[0],
+        "int2": gain_int2 * sizes.output_scale[1],
+        "eld": -steps * LEVELS / 2.0,
+    }
+    if min(volts["input"], volts["int1"], volts["int2"]) <= 0 or np.any(volts["eld"] <= 0):
+        raise BlockError("summing_node: a path reaches the node with the wrong sign or not at all")
+    design_values = {"input": loop["b"], "int1": loop["a1"], "int2": loop["a2"], "eld": loop["d"]}
+    scale = float(np.mean([np.mean(volts[name]) / design_values[name] for name in volts]))
+    eld = volts["eld"] / scale
+    return {
+        "a": (volts["int1"] / scale, volts["int2"] / scale),
+        "b": volts["input"] / scale,
+        "d": float(np.mean(eld)),
+        "eld_units": tuple(float(unit) for unit in eld / np.mean(eld)),
+        "node_scale_v": scale,
+    }
 
 
 def measure(folder, table, decks=tuple(DECKS)):

@@ -33,8 +33,13 @@ def circuit_of_run(figures):
             dc_gain=tuple(10 ** (value / 20) for value in pair("dc_gain_int{}_db")),
             delay_ts=figures["eld_ns"] * 1e-9 * design.SAMPLE_RATE_HZ,
             dac_units=tuple(figures[f"dac_unit_{k}"] for k in range(1, 8)),
-            thresholds=tuple(figures[f"threshold_error_{k}_mv"] / 1e3 / sizing.ALPHA for k in range(1, 8)),
+            thresholds=tuple(figures[f"threshold_error_{k}_mv"] / figures["node_scale_mv"] for k in range(1, 8)),
             noise_fs=figures["noise_uv"] * 1e-6 / sizing.FULL_SCALE,
+            a=pair("a{}_node"),
+            b=figures["b_node"],
+            d=figures["d_node"],
+            eld_units=tuple(figures[f"eld_unit_{k}"] for k in range(1, 8)),
+            node_scale_v=figures["node_scale_mv"] / 1e3,
         )
     except KeyError as missing:
         raise SystemExit(f"the run printed no {missing}") from None

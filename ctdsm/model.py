@@ -9,8 +9,9 @@ factor at high frequency is beta, gives
 and, with finite A0, a pole at 1/(A0 RC). So each coefficient is c = c0 (RC0/RC) / (1 + 1/(2 pi
 GBW RC)), the gain loss included, each integrator has its parasitic pole at beta GBW (the
 crossover of its loop gain) and leaks at Ts/(A0 RC) per cycle. The loop then runs in time with
-the sample's seven main-DAC unit currents, its seven quantizer thresholds and the first
-integrator's in-band input-referred noise, a .noise estimate, as a held white input.
+the sample's seven main-DAC unit currents, its seven quantizer thresholds, the summing node's
+measured gains and seven ELD units, and the first integrator's in-band input-referred noise, a
+.noise estimate, as a held white input.
 """
 
 import argparse
@@ -21,7 +22,8 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy.signal.windows import hann
 
-from . import coefficients, design, sizing
+from . import blocks, coefficients, design, sizing
+from .blocks import Circuit, design_rc
 from .figures import Requirements, figures
 from .loop import Loop
 from .sfigure import Axis, Search, diagonals, s_figure as search_s, varied
@@ -36,21 +38,6 @@ SEARCH = Search(limit=3.0, stride=0.1, tolerance=2e-3)    # as in make coefficie
 
 
 @dataclass(frozen=True)
-class Circuit:
-    """The analog errors of the loop at one corner and sample; the defaults are an ideal circuit."""
-
-    rc_ratio: tuple = (1.0, 1.0)          # each integrator's RC over its design value
-    resonator_ratio: float = 1.0          # g over its design value
-    gbw_hz: tuple = (math.inf, math.inf)  # each op-amp's gain-bandwidth product at its load
-    pole_hz: tuple = (math.inf, math.inf) # each integrator's loop crossover, beta GBW
-    dc_gain: tuple = (math.inf, math.inf) # each op-amp's loaded DC gain, V/V
-    delay_ts: float = design.NOMINAL_DELAY
-    dac_units: tuple = (1.0,) * LEVELS    # main-DAC units over VREF/R_ref
-    thresholds: tuple = (0.0,) * LEVELS   # threshold errors, lowest first, full-scale units
-    noise_fs: float = 0.0                 # in-band input-referred noise rms, full-scale units
-
-
-@dataclass(frozen=True)
 class Nominal:
     """The designed loop: coefficients and each integrator's design RC in seconds."""
 
@@ -60,17 +47,19 @@ class Nominal:
     rc_s: tuple
     ts: float
     guaranteed_snr_db: float
+    a: tuple = (1.0, 1.0)
+    b: float = None
 
-
-def design_rc(sizes):
-    """Each integrator's design RC in seconds."""
-    return (sizes.r1_ohm * sizes.c1_f, sizes.r2_ohm * sizes.c2_f)
+    def __post_init__(self):
+        if self.b is None:
+            object.__setattr__(self, "b", 1.0 + self.d)
 
 
 def nominal_of(table):
     loop = table["loop"]
     return Nominal((loop["c1"], loop["c2"]), loop["g"], loop["d"], design_rc(sizing.size(table)),
-                   1.0 / table["design"]["sample_rate_hz"], table["figures"]["guaranteed_snr_db"])
+                   1.0 / table["design"]["sample_rate_hz"], table["figures"]["guaranteed_snr_db"],
+                   a=(loop["a1"], loop["a2"]), b=loop["b"])
 
 
 def gain_loss(gbw_hz, rc_s):
@@ -86,7 +75,10 @@ def loop_of(nominal, circuit):
               for c0, rc0, value, gbw in zip(nominal.c, nominal.rc_s, rc, circuit.gbw_hz))
     poles = tuple(pole_time(pole) / nominal.ts for pole in circuit.pole_hz)
     leak = tuple(nominal.ts / (gain * value) for gain, value in zip(circuit.dc_gain, rc))
-    return Loop("second_order", c, g=nominal.g * circuit.resonator_ratio, d=nominal.d, b=1.0 + nominal.d,
+    return Loop("second_order", c, g=nominal.g * circuit.resonator_ratio,
+                d=nominal.d if circuit.d is None else circuit.d,
+                a=nominal.a if circuit.a is None else circuit.a,
+                b=nominal.b if circuit.b is None else circuit.b,
                 tau=circuit.delay_ts, tp=poles, leak=leak)
 
 
@@ -168,7 +160,7 @@ def thermal_noise(circuit, count, seed=THERMAL_NOISE_SEED):
 
 def tone_sndr(loop, circuit, amplitude, cycles=CYCLES, settle=SETTLE, tone_bin=TONE_BIN):
     v, _, _, _ = run(loop, settle + cycles, amplitude=amplitude, frequency=tone_bin / cycles,
-                     offsets=circuit.thresholds, weights=circuit.dac_units,
+                     offsets=circuit.thresholds, weights=circuit.dac_units, eld_weights=circuit.eld_units,
                      held=thermal_noise(circuit, settle + cycles))
     return sndr_db(v[settle:], tone_bin)
 
@@ -215,12 +207,17 @@ def parameter_lines(nominal, circuit):
         lines.append(f"dc_gain_int{k + 1}_db = {20 * math.log10(circuit.dc_gain[k]):.2f}")
         lines.append(f"c{k + 1}_effective = {loop.c[k]:.5f}")
     lines.append(f"resonator_ratio = {circuit.resonator_ratio:.5f}")
+    lines.append(f"node_scale_mv = {circuit.node_scale_v * 1e3:.3f}")
+    lines += [f"a{k + 1}_node = {loop.a[k]:.5f}" for k in range(2)]
+    lines.append(f"b_node = {loop.b:.5f}")
+    lines.append(f"d_node = {loop.d:.5f}")
+    lines += [f"eld_unit_{k + 1} = {unit:.5f}" for k, unit in enumerate(circuit.eld_units)]
     lines.append(f"eld_ns = {circuit.delay_ts * nominal.ts * 1e9:.4f}")
     units = np.asarray(circuit.dac_units)
     lines.append(f"dac_gain = {units.mean():.5f}")
     lines.append(f"dac_unit_spread_pct = {100 * units.std(ddof=1) / units.mean():.4f}")
     lines += [f"dac_unit_{k + 1} = {unit:.5f}" for k, unit in enumerate(units)]
-    lines += [f"threshold_error_{k + 1}_mv = {1e3 * sizing.ALPHA * error:.3f}" for k, error in enumerate(circuit.thresholds)]
+    lines += [f"threshold_error_{k + 1}_mv = {1e3 * circuit.node_scale_v * error:.3f}" for k, error in enumerate(circuit.thresholds)]
     lines.append(f"noise_uv = {circuit.noise_fs * sizing.FULL_SCALE * 1e6:.2f}")
     return lines
 
@@ -248,8 +245,6 @@ def report(nominal, circuit):
 
 
 def main(argv=None):
-    from . import blocks
-
     parser = argparse.ArgumentParser(description="the model's figures at the corner and sample signoff sets")
     parser.add_argument("--coefficients", default="design/coefficients.toml")
     parser.add_argument("--folder", default=None, help="run folder (default: $SIGNOFF_DIR)")

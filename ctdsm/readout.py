@@ -23,6 +23,9 @@ THRESHOLDS = np.arange(-3, 4) * 2.0 / LEVELS     # quantizer thresholds in units
 BITS = tuple(f"t{k}" for k in range(1, LEVELS + 1))
 ALLOWANCE_S = 2e-9                                 # a retimed bit may move this long after CLKD rises
 DAC_LAG_S = 1e-9                                 # CLKD's edge to the DAC's switching, flop and driver
+# The comparators' clock edge starts about 0.12 ns ahead of CLKB's crossing and kicks the node
+# out by some 18 % of itself before it, so the node's own value is read this long ahead.
+NODE_LEAD_S = 0.5e-9
 
 # vectors that every loop bench saves, as ngspice names them
 VECTORS = {
@@ -154,10 +157,18 @@ def dac_update(record, edge):
     return loads[0] + DAC_LAG_S
 
 
-def node_at(record, moments):
-    """Differential summing node at the given instants, in units of y."""
+def node_at(record, moments, scale=ALPHA):
+    """Differential summing node at the given instants, in units of y of scale volts each. The
+    decision checks read it at the design's scale, against which the ladder is drawn."""
+    if not scale > 0:
+        raise ReadoutError(f"node scale {scale} V a unit")
     yp, yn = require(record, *VECTORS["node"])
-    return np.interp(moments, record["time"], yp - yn) / ALPHA
+    return np.interp(moments, record["time"], yp - yn) / scale
+
+
+def node_before(record, edges, scale=ALPHA):
+    """The node just before each sampling edge, ahead of the comparators' kickback, in units of y."""
+    return node_at(record, np.asarray(edges) - NODE_LEAD_S, scale)
 
 
 def decision_errors(record, span, threshold):

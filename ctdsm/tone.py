@@ -1,8 +1,10 @@
 """The -6 dBFS tone on transistors and in the model at the same corner.
 
-The transistor loop runs the tone deck; the model runs the same tone from the same instant with
-the block parameters that this command simulates itself, and the two quantizer-input rms values
-over the measured window are compared.
+The transistor loop runs the tone deck. The model runs the same tone closed loop from the same
+release, with the block parameters that this command simulates itself, and the two quantizer-input
+rms values over the measured window are compared. The model's loop filter is also replayed open
+loop on the transistors' own codes and input from their state at the window's first edge, and its
+quantizer input is compared with theirs cycle by cycle.
 """
 
 import argparse
@@ -13,24 +15,76 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, coefficients, model, readout
-from .simulate import run
+from . import blocks, coefficients, model, readout, sizing
+from .simulate import replay, run, state_of
 
 TONE_DECK = "benches/tone.sp"
 TONE_FS = 0.5                 # as in the tone deck
 TONE_HZ = 390.625e3
+POINTS = 50                   # input points a cycle in the replay, one per ns
 
 
-def model_window(nominal, circuit, start, first, cycles, period):
-    """The model's y over the measured window, started from zero state at the clock edge start
-    (the last one before RST falls); first is the window's first edge."""
+def model_window(nominal, circuit, clock, release, first, cycles, period):
+    """The model's y over the measured window. The model's quantizer starts at the run's first
+    clock edge with the integrators in reset, which lets them go at release; first is the
+    window's first edge."""
+    before = clock[clock < release]
+    if len(before) == 0:
+        raise readout.ReadoutError("no clock edge before RST falls")
+    start = float(before[0])
+    hold = len(before) - 1
+    fraction = (release - before[-1]) / period
     skip = int(round((first - start) / period))
-    loop = model.loop_of(nominal, circuit)
     total = skip + cycles
+    loop = model.loop_of(nominal, circuit)
     _, y, _, _ = run(loop, total, amplitude=TONE_FS, frequency=TONE_HZ * period,
                      phase=2.0 * math.pi * TONE_HZ * start, offsets=circuit.thresholds,
-                     weights=circuit.dac_units, held=model.thermal_noise(circuit, total))
+                     weights=circuit.dac_units, eld_weights=circuit.eld_units,
+                     held=model.thermal_noise(circuit, total), hold=hold, release=fraction)
     return y[skip:]
+
+
+def input_points(record, edges, points=POINTS):
+    """The input in full-scale units at points + 1 even instants across each cycle."""
+    inp, inn = readout.require(record, *readout.VECTORS["input"])
+    share = np.arange(points + 1) / points
+    moments = edges[:-1, None] + share[None, :] * np.diff(edges)[:, None]
+    return np.interp(moments, record["time"], inp - inn) / sizing.FULL_SCALE
+
+
+def integrator_outputs(record, moment, sizes):
+    """x1 and x2 at moment, in units of each integrator's output scale."""
+    x1p, x1n, x2p, x2n = readout.require(record, *readout.VECTORS["states"])
+    time = record["time"]
+    return np.array([np.interp(moment, time, x1p - x1n) / sizes.output_scale[0],
+                     np.interp(moment, time, x2p - x2n) / sizes.output_scale[1]])
+
+
+def replay_error_db(y_model, y_transistors, u):
+    """rms of the model's y less the transistors', against the rms of the transistors' y - u."""
+    y_model, y_transistors, u = (np.asarray(values, dtype=float) for values in (y_model, y_transistors, u))
+    if not y_model.shape == y_transistors.shape == u.shape or y_model.ndim != 1 or len(u) == 0:
+        raise ValueError("one model value, transistor value and input for each cycle")
+    if not (np.all(np.isfinite(y_model)) and np.all(np.isfinite(y_transistors)) and np.all(np.isfinite(u))):
+        raise ValueError("a value is not finite")
+    reference = np.sqrt(np.mean((y_transistors - u) ** 2))
+    if reference == 0:
+        raise ValueError("the transistors' y equals u throughout")
+    return float(20.0 * np.log10(np.sqrt(np.mean((y_model - y_transistors) ** 2)) / reference))
+
+
+def replay_window(record, settle, cycles, threshold, loop, circuit, sizes):
+    """(model's y, transistors' y, u at each edge) over the window, the model's loop filter driven
+    by the transistors' codes and input from their state at the window's first edge."""
+    if settle < 1:
+        raise readout.ReadoutError("the replay takes the code of the cycle before the window")
+    span = readout.window(record, readout.release(record, threshold), settle + cycles, threshold)
+    edges, ones, previous = span.edges[settle:], span.ones[settle:], int(span.ones[settle - 1])
+    u = input_points(record, edges)
+    start = state_of(loop, integrator_outputs(record, edges[0], sizes))
+    y_model = replay(loop, ones, u, start, previous, weights=circuit.dac_units, eld_weights=circuit.eld_units)
+    y_transistors = readout.node_before(record, edges[:-1], circuit.node_scale_v)
+    return y_model, y_transistors, u[:, 0]
 
 
 def rms_db(y):
@@ -48,35 +102,36 @@ def main(argv=None):
         folder = Path(blocks.setting("SIGNOFF_DIR"))
         threshold = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2.0
         table = coefficients.read(arguments.coefficients)
+        period = 1.0 / table["design"]["sample_rate_hz"]
 
         # transistors
         blocks.run_deck("loop", folder, TONE_DECK, {"cycles": str(arguments.cycles)})
         record = readout.read_named(folder / "loop" / "codes.txt")
         span = readout.settled_window(record, arguments.settle, arguments.cycles, threshold)
-        y_transistors = readout.node_at(record, span.edges[:-1])
         print(f"end_run_max = {readout.end_run_max(span.ones)}")
         print(f"decision_errors = {readout.decision_errors(record, span, threshold)}")
-        print(f"cycles = {span.cycles}")
-        print(f"qrms_tran_db = {rms_db(y_transistors):.4f}", flush=True)
+        print(f"cycles = {span.cycles}", flush=True)
 
         # model from its own block decks
         circuit, _ = blocks.measure(folder, table)
-        edges = readout.crossings(record["time"], readout.require(record, "xdut.clkb")[0], threshold, +1)
-        release = readout.release(record, threshold)
-        before = edges[edges <= release]
-        if len(before) == 0:
-            raise readout.ReadoutError("no clock edge before RST falls")
-        period = 1.0 / table["design"]["sample_rate_hz"]
         nominal = model.nominal_of(table)
-        y_model = model_window(nominal, circuit, float(before[-1]), float(span.edges[0]), arguments.cycles, period)
-    except (blocks.BlockError, readout.ReadoutError, coefficients.CoefficientError, OSError) as error:
+        for line in model.parameter_lines(nominal, circuit):
+            print(line)
+        y_transistors = readout.node_before(record, span.edges[:-1], circuit.node_scale_v)
+        clock = readout.crossings(record["time"], readout.require(record, "xdut.clkb")[0], threshold, +1)
+        release = readout.release(record, threshold)
+        y_model = model_window(nominal, circuit, clock, release, float(span.edges[0]), arguments.cycles, period)
+        replayed, replay_transistors, u = replay_window(record, arguments.settle, arguments.cycles, threshold,
+                                                        model.loop_of(nominal, circuit), circuit, sizing.size(table))
+        replay_error = replay_error_db(replayed, replay_transistors, u)
+    except (blocks.BlockError, readout.ReadoutError, coefficients.CoefficientError, OSError, ValueError) as error:
         print(f"error: {error}")
         return 1
 
-    for line in model.parameter_lines(nominal, circuit):
-        print(line)
+    print(f"qrms_tran_db = {rms_db(y_transistors):.4f}")
     print(f"qrms_model_db = {rms_db(y_model):.4f}")
     print(f"qrms_error_db = {rms_db(y_model) - rms_db(y_transistors):.4f}")
+    print(f"replay_error_db = {replay_error:.4f}")
     return 0
 
 

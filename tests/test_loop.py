@@ -77,3 +77,15 @@ def test_simulated_spectrum_follows_the_ntf():
     band = cycles // (2 * 16)
     noise = spectrum[1:band].sum() - spectrum[29:34].sum()
     assert noise == pytest.approx(figures(loop, 16, 3).in_band_noise, rel=0.5)
+
+
+def test_integrators_held_until_the_release():
+    """Released halfway through cycle 2 with u = 0.3 and the code 5 (3/7) held, x1 gains
+    c1 (u - 3/7)/2 by the next instant and x2 gains c2 c1 (u - 3/7)/8."""
+    loop = Loop("second_order", (0.8, 0.9), g=0.0, d=0.0, b=1.0, tau=0.1)
+    _, _, x, ones = run(loop, 4, dc=0.3, hold=2, release=0.5)
+    assert np.all(x[:3] == 0) and ones[2] == 5
+    error = 0.3 - 3 / 7
+    assert x[3] == pytest.approx([0.8 * error / 2, 0.9 * 0.8 * error / 8])
+    with pytest.raises(ValueError):
+        run(loop, 4, dc=0.3, hold=2, release=1.0)

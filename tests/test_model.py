@@ -172,7 +172,18 @@ def figures_of_a_typical_run():
         "dac_units": {f"unit_{k}_ua": 0.5 / (3.5 * 20e3) * 1e6 * (1 + 0.001 * k) for k in range(1, 8)},
         "thresholds": {f"threshold_{k}_mv": (k - 4) * 57.142857 + (2.0 if k == 7 else 0.0) for k in range(1, 8)},
         "noise": {"noise_uv": 45.0},
+        "summing_node": summing_node_figures(),
     }
+
+
+def summing_node_figures(scale=1.0, eld=(1.0,) * 7):
+    """The designed summer's figures with every path times scale and each ELD unit times eld[k]."""
+    sizes = model.sizing.size(TABLE)
+    loop = TABLE["loop"]
+    figures = {"gain_input": scale * 0.2 * loop["b"], "gain_int1": scale * 0.2 * loop["a1"] / sizes.output_scale[0],
+               "gain_int2": scale * 0.2 * loop["a2"] / sizes.output_scale[1]}
+    figures |= {f"eld_step_{k + 1}_mv": -scale * 1e3 * 0.2 * loop["d"] * 2 / 7 * eld[k] for k in range(7)}
+    return figures
 
 
 def test_reader_turns_figures_into_the_circuit():
@@ -185,3 +196,72 @@ def test_reader_turns_figures_into_the_circuit():
     assert circuit.thresholds[6] == pytest.approx(0.01, abs=1e-6) and circuit.thresholds[0] == pytest.approx(0, abs=1e-6)
     assert circuit.noise_fs == pytest.approx(45e-6)
     assert circuit.rc_ratio[0] == pytest.approx(1.0, abs=2e-3)
+
+
+def test_designed_summer_gives_the_design_coefficients():
+    circuit = blocks.circuit_of(figures_of_a_typical_run(), TABLE)
+    assert circuit.node_scale_v == pytest.approx(0.2)
+    assert circuit.a == pytest.approx((1.0, 1.0)) and circuit.b == pytest.approx(TABLE["loop"]["b"])
+    assert circuit.d == pytest.approx(TABLE["loop"]["d"]) and circuit.eld_units == pytest.approx((1.0,) * 7)
+    loop = model.loop_of(NOMINAL, circuit)
+    assert loop.a == pytest.approx((1.0, 1.0)) and loop.b == pytest.approx(TABLE["loop"]["b"])
+
+
+def test_a_common_node_error_goes_to_the_scale_and_the_thresholds():
+    found = figures_of_a_typical_run() | {"summing_node": summing_node_figures(scale=0.86)}
+    circuit = blocks.circuit_of(found, TABLE)
+    assert circuit.node_scale_v == pytest.approx(0.172)
+    assert circuit.a == pytest.approx((1.0, 1.0)) and circuit.d == pytest.approx(TABLE["loop"]["d"])
+    # the ladder stays where it is, so a unit of y at 0.172 V puts the top threshold at 6/7/0.86
+    assert circuit.thresholds[0] == pytest.approx(-6 / 7 / 0.86 + 6 / 7, abs=1e-4)
+    assert circuit.thresholds[6] == pytest.approx(6 / 7 / 0.86 - 6 / 7 + 0.002 / 0.172, abs=1e-4)
+
+
+def test_one_path_off_shows_in_its_own_coefficient():
+    figures = summing_node_figures()
+    figures["gain_int1"] *= 1.2
+    node = blocks.summing_node(figures, TABLE, model.sizing.size(TABLE))
+    # the mean of four paths rises by 5 %
+    assert node["node_scale_v"] == pytest.approx(0.21)
+    assert node["a"] == pytest.approx((1.2 / 1.05, 1 / 1.05)) and node["b"] == pytest.approx(TABLE["loop"]["b"] / 1.05)
+
+
+def test_eld_units_in_either_order():
+    sizes = model.sizing.size(TABLE)
+    first = blocks.summing_node(summing_node_figures(eld=(1.07,) + (1.0,) * 6), TABLE, sizes)
+    last = blocks.summing_node(summing_node_figures(eld=(1.0,) * 6 + (1.07,)), TABLE, sizes)
+    assert first["eld_units"][0] == pytest.approx(1.07 / 1.01) and first["eld_units"][6] == pytest.approx(1 / 1.01)
+    assert last["eld_units"] == pytest.approx(first["eld_units"][::-1])
+    assert first["d"] == pytest.approx(last["d"])
+
+
+def test_summing_node_refuses_a_wrong_sign_or_a_missing_figure():
+    sizes = model.sizing.size(TABLE)
+    flipped = summing_node_figures() | {"eld_step_3_mv": 23.1}
+    with pytest.raises(blocks.BlockError):
+        blocks.summing_node(flipped, TABLE, sizes)
+    with pytest.raises(blocks.BlockError):
+        blocks.summing_node(summing_node_figures(scale=-1.0), TABLE, sizes)
+    missing = summing_node_figures()
+    del missing["gain_int2"]
+    with pytest.raises(blocks.BlockError):
+        blocks.summing_node(missing, TABLE, sizes)
+
+
+def test_eld_units_reach_the_direct_path():
+    """The first cycle after a code of 7 sees -d times the ELD level, so a heavy first unit moves y."""
+    loop = model.loop_of(NOMINAL, model.Circuit())
+    units = (1.7,) + (0.9,) * 6
+    from ctdsm.simulate import run
+    _, even, _, ones = run(loop, 2, dc=0.9)
+    _, heavy, _, _ = run(loop, 2, dc=0.9, eld_weights=units)
+    assert ones[0] == 7
+    assert heavy[1] - even[1] == pytest.approx(-loop.d * (sum(units) / 7 - 1.0))
+
+
+def test_blocks_does_not_import_the_model():
+    import ast
+    import inspect
+    tree = ast.parse(inspect.getsource(blocks))
+    imported = {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
+    assert "model" not in imported

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from ctdsm import coefficients, design
-from ctdsm.readout import (ALPHA, ReadoutError, code_error_pct, decision_errors, end_run_max, offset_of, read_named,
-                           time_mean, window, wrong_codes)
+from ctdsm.readout import (ALPHA, ReadoutError, code_error_pct, decision_errors, end_run_max, node_at, node_before,
+                           offset_of, read_named, time_mean, window, wrong_codes)
 from ctdsm.simulate import run
 
 PERIOD = 50e-9
@@ -200,3 +200,23 @@ def test_quantizer_side_offset_reaches_the_output_through_ntf1(chosen_loop, quan
     ntf1 = chosen_loop.g / (1 + chosen_loop.g * (1 + chosen_loop.d))
     assert estimate.total == pytest.approx(ntf1 * quantizer_side, abs=1.5e-4)
     assert abs(estimate.input_side) < 5e-5
+
+
+def test_node_is_read_at_the_scale_given():
+    record = record_of(CODES)
+    edges = window(record, 0.0, 4, HALF).edges[:-1]
+    design_scale = node_at(record, edges)
+    assert node_at(record, edges, 0.1) == pytest.approx(2 * design_scale)
+    assert node_at(record, edges, 0.4) == pytest.approx(design_scale / 2)
+    with pytest.raises(ReadoutError):
+        node_at(record, edges, 0.0)
+
+
+def test_node_is_read_ahead_of_the_edge():
+    time = np.linspace(0.0, 100e-9, 1001)
+    record = {"time": time, "xdut.yp": HALF + 1e6 * time, "xdut.yn": HALF - 1e6 * time}
+    # the differential node rises 2 mV a ns, so 0.5 ns early reads 1 mV less, 5 thousandths of a unit at 0.2 V
+    edges = np.array([20e-9, 70e-9])
+    assert node_before(record, edges) == pytest.approx((2e6 * edges - 1e-3) / ALPHA)
+    with pytest.raises(ReadoutError):
+        node_before({"time": time}, edges)

@@ -1,0 +1,108 @@
+"""The open-loop replay of the model's loop filter and its error figure."""
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from ctdsm import coefficients, model, readout, sizing, tone
+from ctdsm.simulate import replay, run, state_of
+
+TABLE = coefficients.read("design/coefficients.toml")
+NOMINAL = model.nominal_of(TABLE)
+CIRCUIT = model.Circuit(gbw_hz=(150e6, 100e6), pole_hz=(80e6, 60e6), dc_gain=(1000.0, 800.0), delay_ts=0.12)
+LOOP = model.loop_of(NOMINAL, CIRCUIT)
+FREQUENCY = 390.625e3 / 20e6
+FIRST, CYCLES, POINTS = 20, 128, 32
+
+
+def model_record(loop=LOOP):
+    """(codes, y, input points, state) of the model's own closed-loop tone over the window."""
+    _, y, x, ones = run(loop, FIRST + CYCLES, amplitude=0.5, frequency=FREQUENCY, phase=0.3)
+    instants = np.arange(FIRST, FIRST + CYCLES)[:, None] + np.arange(POINTS + 1)[None, :] / POINTS
+    u = 0.5 * np.sin(2 * np.pi * FREQUENCY * instants + 0.3)
+    return ones[FIRST - 1:], y[FIRST:], u, x[FIRST]
+
+
+def replay_error(loop):
+    ones, y, u, start = model_record()
+    return tone.replay_error_db(replay(loop, ones[1:], u, start, ones[0]), y, u[:, 0])
+
+
+def test_the_model_replays_its_own_record():
+    assert replay_error(LOOP) < -50
+
+
+def test_replay_catches_c1_at_0_8():
+    assert replay_error(replace(LOOP, c=(0.8 * LOOP.c[0], LOOP.c[1]))) > -10
+
+
+def test_replay_catches_d_at_0_7():
+    assert replay_error(replace(LOOP, d=0.7 * LOOP.d)) > -10
+
+
+@pytest.mark.xfail(strict=True, reason="against the rms of y - u the -10 dB bar passes c1 x 0.9 (about -16 dB)")
+def test_replay_catches_c1_at_0_9():
+    assert replay_error(replace(LOOP, c=(0.9 * LOOP.c[0], LOOP.c[1]))) > -10
+
+
+@pytest.mark.xfail(strict=True, reason="against the rms of y - u the -10 dB bar passes d x 0.9 (about -18 dB)")
+def test_replay_catches_d_at_0_9():
+    assert replay_error(replace(LOOP, d=0.9 * LOOP.d)) > -10
+
+
+def test_replay_error_known_answer_in_both_orders():
+    n = np.arange(64)
+    u = 0.3 * np.sin(2 * np.pi * n / 16)
+    transistors = u + 0.2 * np.sin(2 * np.pi * n / 8)
+    shifted = transistors + 0.02
+    # 0.02 against 0.2/sqrt(2), then against sqrt(0.02 + 0.0004)
+    assert tone.replay_error_db(shifted, transistors, u) == pytest.approx(20 * np.log10(0.02 / np.sqrt(0.02)), abs=1e-9)
+    assert tone.replay_error_db(transistors, shifted, u) == pytest.approx(20 * np.log10(0.02 / np.sqrt(0.0204)), abs=1e-9)
+
+
+def test_replay_error_refuses_garbled_input():
+    values = np.linspace(-0.5, 0.5, 16)
+    with pytest.raises(ValueError):
+        tone.replay_error_db(values[:-1], values, 0 * values)
+    with pytest.raises(ValueError):
+        tone.replay_error_db(np.where(values > 0.4, np.nan, values), values, 0 * values)
+    with pytest.raises(ValueError):
+        tone.replay_error_db(values, values, values)
+    with pytest.raises(ValueError):
+        tone.replay_error_db([], [], [])
+
+
+def test_replay_refuses_garbled_codes_and_state():
+    ones, _, u, start = model_record()
+    with pytest.raises(ValueError):
+        replay(LOOP, ones[2:], u, start, ones[0])
+    with pytest.raises(ValueError):
+        replay(LOOP, np.where(ones[1:] == ones[1], 8, ones[1:]), u, start, ones[0])
+    with pytest.raises(ValueError):
+        replay(LOOP, ones[1:], u, start[:2], ones[0])
+    with pytest.raises(ValueError):
+        replay(LOOP, ones[1:], np.where(u > 0.49, np.inf, u), start, ones[0])
+
+
+def test_state_of_fills_both_halves_of_a_pole():
+    assert state_of(LOOP, [0.3, -0.2]) == pytest.approx([0.3, 0.3, -0.2, -0.2])
+    with pytest.raises(ValueError):
+        state_of(LOOP, [0.3])
+
+
+def test_replay_window_needs_the_saved_states():
+    time = np.linspace(0.0, 1e-6, 2001)
+    record = {"time": time, "rst": np.where(time < 0.1e-6, 1.8, 0.0),
+              "xdut.clkb": 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * time / 50e-9) + 1e-12)}
+    record |= {name: np.zeros_like(time) for name in readout.BITS}
+    with pytest.raises(readout.ReadoutError, match="did not save inp"):
+        tone.replay_window(record, 2, 4, 0.9, LOOP, CIRCUIT, sizing.size(TABLE))
+
+
+def test_model_window_starts_at_the_first_clock_edge():
+    clock = 1.75e-6 + 0.2e-9 + 50e-9 * np.arange(30)
+    with pytest.raises(readout.ReadoutError):
+        tone.model_window(NOMINAL, CIRCUIT, clock, clock[0] - 1e-9, clock[8], 16, 50e-9)
+    y = tone.model_window(NOMINAL, CIRCUIT, clock, clock[5] + 25e-9, clock[11], 16, 50e-9)
+    assert y.shape == (16,) and np.all(np.isfinite(y))
