@@ -249,3 +249,45 @@ Error model
   MAKEFLAGS and its relatives before it calls the flow (it then passed under ``make -j2``), and
   ``make test`` runs the unit tests first again.
 
+
+Summing node and the tone comparison
+------------------------------------
+
+* **The model's summing node was a constant.** It took a1 = a2 = 1, b = 1 + d and d from the
+  design at every corner and sample, read the node at 0.2 V a unit, and gave the ELD DAC's
+  units no mismatch. Fix: the summing_node deck (``benches/summing_node.sp``) measures the
+  node's gain from the pins of the input and of both integrators, and each ELD unit's step at
+  the node, with the ELD DAC, the seven comparators in reset and the wire load on the node. In a
+  perfect summer every path's volts a unit at the node, over its design coefficient, would be
+  the same, and we take their mean as the node's scale. The rest of each path is its
+  coefficient, and the thresholds and the transistors' node are read at that scale. In the tone
+  run of b4b05be (schematic, tt) the deck read gains of 0.2808, 0.1146 and 0.1003 and -22.96 mV
+  for every ELD unit, so the scale is 199.8 mV, a1 = a2 = 1.0035, b = 1.4053 and d = 0.4021.
+  In two mismatch samples of the model bench at tt the ELD units spread by up to 0.9 %.
+* **The tone comparison read -1.13 dB because it read the node inside the comparators'
+  kickback.** The readout took y at CLKB's rising crossing. CLKB starts to rise about 0.12 ns
+  before that, and in that time the differential node grows by about 18 % of itself (24 mV
+  where it stands near 140 mV) as the comparators' input pairs switch. In the tone run of
+  b4b05be (schematic, tt) the rms of y reads -7.45 dB at the crossing and -8.87 dB 0.5 ns
+  ahead of it, and 1 ns ahead differs by another 0.1 %. A node scale 14 % off would have given
+  the same error, but the summing_node deck puts the scale within 0.1 % of 0.2 V. Fix: where
+  the tone bench compares with the model, the node is read 0.5 ns ahead of each crossing
+  (``readout.node_before``), and model_agreement now reads +0.19 dB (model -8.69 dB, schematic
+  -8.87 dB, same run). The decision checks still read the node at the crossing.
+* **The model's start in the tone was a coin toss.** RST fell 0.25 ns after a clock edge, so
+  the last edge before the release, where the model started from zero, could fall on either
+  side of it after a small change of the circuit. Fix: RST falls 275 ns after the clock starts,
+  halfway between two edges. The model holds its integrators at zero from the first clock edge
+  while its quantizer and DACs run, and lets them go halfway through the cycle, as the circuit
+  does. At tt the tone, the power bench and a 20-cycle copy of the dc bench (input 0.3, code
+  error 0.00 %, no decision error) read their windows from the new release. The offset bench
+  and the slow and fast corners were not rerun.
+* **The replay bar of -10 dB does not catch a 10 % loop error.** On a record that the model
+  makes itself, the replay with c1 times 0.9 reads -15.9 dB and with d times 0.9 -18.4 dB,
+  because the rms of y - u that it is judged against is mostly the input (b = 1.4). The bar
+  catches c1 times 0.8 (-9.2 dB) and d times 0.7 (-8.9 dB). Both 10 % cases stay in the unit
+  tests as listed misses. In the tone run of b4b05be the replay reads -11.19 dB (model against
+  schematic, tt), most of it in x2 (0.031 of a unit rms, against 0.004 in x1). The replay is
+  most sensitive to the loop delay, because the state at the first edge still owes the previous
+  code its share of the cycle: 0.075 Ts in place of the measured 0.0817 Ts nearly doubles the
+  error in x2, and 0.09 Ts triples it.
