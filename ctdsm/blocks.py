@@ -57,6 +57,7 @@ class Circuit:
     d: float = None                       # direct path, the mean ELD unit
     eld_units: tuple = (1.0,) * LEVELS    # ELD units over their mean
     node_scale_v: float = sizing.ALPHA    # differential node volts per unit of y
+    output_range_v: tuple = (math.inf, math.inf)  # each op-amp's differential output range at its load
 
 
 def design_rc(sizes):
@@ -142,8 +143,10 @@ def circuit_of(found, table):
     rc_ratio = (r1 * 1e3 * c1 * 1e-12 / rc_design[0], r2 * 1e3 * c2 * 1e-12 / rc_design[1])
     resonator_ratio = (r1 * 1e3 / sizes.r1_ohm) / (rg * 1e3 / sizes.resonator_ohm)
 
-    gbw1, pole1, gain1 = require(found.get("int1_loop", {}), "int1_loop", "opamp_gbw_mhz", "gbw_mhz", "dc_gain_db")
-    gbw2, pole2, gain2 = require(found.get("int2_loop", {}), "int2_loop", "opamp_gbw_mhz", "gbw_mhz", "dc_gain_db")
+    gbw1, pole1, gain1, range1 = require(found.get("int1_loop", {}), "int1_loop", "opamp_gbw_mhz", "gbw_mhz",
+                                         "dc_gain_db", "output_range_v")
+    gbw2, pole2, gain2, range2 = require(found.get("int2_loop", {}), "int2_loop", "opamp_gbw_mhz", "gbw_mhz",
+                                         "dc_gain_db", "output_range_v")
     (eld_ns,) = require(found.get("eld", {}), "eld", "eld_ns")
 
     # a unit against the current that the input resistor carries at full scale, VREF/(3.5 R1)
@@ -164,6 +167,7 @@ def circuit_of(found, table):
         dac_units=tuple(unit / nominal_ua for unit in units),
         thresholds=tuple(mv / 1e3 / node["node_scale_v"] - level for mv, level in zip(thresholds, ideal)),
         noise_fs=noise_uv * 1e-6 / sizing.FULL_SCALE,
+        output_range_v=(range1, range2),
         **node,
     )
 

@@ -49,6 +49,7 @@ class Nominal:
     guaranteed_snr_db: float
     a: tuple = (1.0, 1.0)
     b: float = None
+    output_scale: tuple = (1.0, 1.0)     # each integrator's output volts per unit of its state
 
     def __post_init__(self):
         if self.b is None:
@@ -57,9 +58,10 @@ class Nominal:
 
 def nominal_of(table):
     loop = table["loop"]
-    return Nominal((loop["c1"], loop["c2"]), loop["g"], loop["d"], design_rc(sizing.size(table)),
+    sizes = sizing.size(table)
+    return Nominal((loop["c1"], loop["c2"]), loop["g"], loop["d"], design_rc(sizes),
                    1.0 / table["design"]["sample_rate_hz"], table["figures"]["guaranteed_snr_db"],
-                   a=(loop["a1"], loop["a2"]), b=loop["b"])
+                   a=(loop["a1"], loop["a2"]), b=loop["b"], output_scale=sizes.output_scale)
 
 
 def gain_loss(gbw_hz, rc_s):
@@ -194,6 +196,21 @@ def peak_sndr(nominal, circuit, **run_options):
     return {name: peak_of(loop_of(nominal, point), point, **run_options) for name, point in points.items()}
 
 
+def swing_at_msa(nominal, circuit, cycles=CYCLES, settle=SETTLE, tone_bin=TONE_BIN):
+    """(MSA of the loop's NTF, each integrator's largest sampled differential output in volts for a
+    tone at that amplitude)."""
+    loop = loop_of(nominal, circuit)
+    msa = figures(loop, design.OSR, design.BITS).msa
+    if not msa > 0:
+        return msa, (math.inf, math.inf)
+    _, _, states, _ = run(loop, settle + cycles, amplitude=msa, frequency=tone_bin / cycles,
+                          offsets=circuit.thresholds, weights=circuit.dac_units, eld_weights=circuit.eld_units,
+                          held=thermal_noise(circuit, settle + cycles))
+    outputs = states[settle:, 1::2] if states.shape[1] == 2 * len(loop.c) else states[settle:]
+    peaks = np.abs(outputs).max(axis=0)
+    return msa, tuple(float(peak * scale) for peak, scale in zip(peaks, nominal.output_scale))
+
+
 def parameter_lines(nominal, circuit):
     """The circuit's parameters as figure lines."""
     loop = loop_of(nominal, circuit)
@@ -219,6 +236,7 @@ def parameter_lines(nominal, circuit):
     lines += [f"dac_unit_{k + 1} = {unit:.5f}" for k, unit in enumerate(units)]
     lines += [f"threshold_error_{k + 1}_mv = {1e3 * circuit.node_scale_v * error:.3f}" for k, error in enumerate(circuit.thresholds)]
     lines.append(f"noise_uv = {circuit.noise_fs * sizing.FULL_SCALE * 1e6:.2f}")
+    lines += [f"output_range_int{k + 1}_v = {value:.3f}" for k, value in enumerate(circuit.output_range_v)]
     return lines
 
 
@@ -230,6 +248,9 @@ def report(nominal, circuit):
     lines.append("s_figure worst direction (rc, eld, pole): " + " ".join(f"{value:+.0f}" for value in direction))
     lines.append(f"s_figure_nominal_delay = {s_figure(nominal, circuit, design.NOMINAL_DELAY)[0]:.4f}")
     lines.append(f"dc_ntf = {figures(loop_of(nominal, circuit), design.OSR, design.BITS).dc_ntf:.5f}")
+    msa, swings = swing_at_msa(nominal, circuit)
+    lines.append(f"msa_measured = {msa:.4f}")
+    lines += [f"swing_int{k + 1}_v = {swing:.4f}" for k, swing in enumerate(swings)]
 
     results = peak_sndr(nominal, circuit)
     for name, (value, level) in results.items():

@@ -166,8 +166,8 @@ def figures_of_a_typical_run():
     """Deck figures shaped like a typical corner's, for the reader's known answers."""
     return {
         "rc": {"r1_kohm": 20.0, "c1_pf": 1.6566, "rg_kohm": 1972.1, "r2_kohm": 80.0, "c2_pf": 0.5544},
-        "int1_loop": {"opamp_gbw_mhz": 200.0, "gbw_mhz": 105.0, "dc_gain_db": 60.0},
-        "int2_loop": {"opamp_gbw_mhz": 140.0, "gbw_mhz": 64.0, "dc_gain_db": 59.0},
+        "int1_loop": {"opamp_gbw_mhz": 200.0, "gbw_mhz": 105.0, "dc_gain_db": 60.0, "output_range_v": 1.27},
+        "int2_loop": {"opamp_gbw_mhz": 140.0, "gbw_mhz": 64.0, "dc_gain_db": 59.0, "output_range_v": 1.18},
         "eld": {"eld_ns": 4.0},
         "dac_units": {f"unit_{k}_ua": 0.5 / (3.5 * 20e3) * 1e6 * (1 + 0.001 * k) for k in range(1, 8)},
         "thresholds": {f"threshold_{k}_mv": (k - 4) * 57.142857 + (2.0 if k == 7 else 0.0) for k in range(1, 8)},
@@ -196,6 +196,7 @@ def test_reader_turns_figures_into_the_circuit():
     assert circuit.thresholds[6] == pytest.approx(0.01, abs=1e-6) and circuit.thresholds[0] == pytest.approx(0, abs=1e-6)
     assert circuit.noise_fs == pytest.approx(45e-6)
     assert circuit.rc_ratio[0] == pytest.approx(1.0, abs=2e-3)
+    assert circuit.output_range_v == pytest.approx((1.27, 1.18))
 
 
 def test_designed_summer_gives_the_design_coefficients():
@@ -265,3 +266,27 @@ def test_blocks_does_not_import_the_model():
     tree = ast.parse(inspect.getsource(blocks))
     imported = {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
     assert "model" not in imported
+
+
+def test_swing_at_msa_follows_the_output_scale():
+    """The designed output scales put an integrator's peak near 0.5 V; doubling a scale doubles its swing."""
+    circuit = model.Circuit(pole_hz=(120e6, 120e6))
+    msa, swings = model.swing_at_msa(NOMINAL, circuit, cycles=2048, settle=128, tone_bin=21)
+    assert msa == pytest.approx(figures(model.loop_of(NOMINAL, circuit), design.OSR, design.BITS).msa)
+    assert 0.3 < swings[0] < 0.6 and 0.3 < swings[1] < 0.6
+    doubled = model.replace(NOMINAL, output_scale=(2 * NOMINAL.output_scale[0], NOMINAL.output_scale[1]))
+    _, scaled = model.swing_at_msa(doubled, circuit, cycles=2048, settle=128, tone_bin=21)
+    assert scaled[0] == pytest.approx(2 * swings[0]) and scaled[1] == pytest.approx(swings[1])
+
+
+def test_swing_of_an_unstable_loop_is_unbounded():
+    circuit = model.Circuit(rc_ratio=(0.2, 0.2))
+    msa, swings = model.swing_at_msa(NOMINAL, circuit, cycles=256, settle=16, tone_bin=5)
+    assert msa < 0 and swings == (math.inf, math.inf)
+
+
+def test_output_range_is_required_of_the_loop_decks():
+    found = figures_of_a_typical_run()
+    del found["int2_loop"]["output_range_v"]
+    with pytest.raises(blocks.BlockError):
+        blocks.circuit_of(found, TABLE)
