@@ -37,10 +37,8 @@ rnoden yn_drive yn 2.43k
 vclock clk_source 0 pulse(0 {vdd} {tfirst} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclock clk_source clk 50
 
-* The step is set by truncation error control at trtol=1. In a step study of this deck at tt
-* without mismatch, comparator 7 read 189.9 mV with a 6 ps limit and reltol 1e-4, 188.4 mV with
-* the default trtol and the 50 ps limit of cmp_offset, and 189.4 mV here for 15 % more CPU time.
-* At slow the same reference read 205.5 mV and this setting 205.0 mV.
+* The step is set by truncation error control at trtol=1, as in a step study of this deck with the
+* StrongARM inputs on the node (6 ps limit and reltol 1e-4 against trtol=1: 0.5 mV apart).
 .option trtol=1
 .tran 200p 5n
 
@@ -54,8 +52,8 @@ define decision(d, supply) d[length(d) - 1] gt 0.5*supply[length(supply) - 1]
 let decisions = vector(7)*0
 
 * The bracket ends lie halfway between the nominal thresholds, in LSB of 400/7 mV, so comparator k
-* is bracketed by ends k-1 and k and the seven share eight runs. The outer ends are wide, because
-* the outer comparators read up to 20 % beyond their taps at slow.
+* is bracketed by ends k-1 and k and the seven share eight runs. The outer ends are wide, so that
+* a comparator that reads its tap far off is still bracketed.
 let lsb = 0.4/7
 let ends = vector(8)
 let ends[0] = -5*lsb

@@ -263,11 +263,12 @@ Operation
 The loop filter is a feed-forward chain of two active-RC integrators with a resonator g from
 the second back into the first. A resistor network sums both integrator outputs, the input
 (weight b = 1 + d, so that the STF is one at DC) and the direct ELD DAC at the quantizer's
-summing node, 0.2 V per unit of y. Seven StrongARM comparators on a res_high_po ladder decide
-on CLK's rising edge, seven kit flip-flops retime their decisions on a clock delayed by about
-3.4 ns, and the retimed code drives two NRZ current-steering DACs: the main DAC into the first
-integrator's virtual grounds and the ELD DAC into the summing node. The excess loop delay from
-CLK to the main DAC's current is 3 to 7 ns over the corners.
+summing node, 0.2 V per unit of y. Seven comparators (a static preamplifier and a StrongARM)
+on a res_high_po ladder decide on CLK's rising edge, seven kit flip-flops retime their
+decisions on a clock delayed by about 3.4 ns, and the retimed code drives two NRZ
+current-steering DACs: the main DAC into the first integrator's virtual grounds and the ELD
+DAC into the summing node. The excess loop delay from CLK to the main DAC's current is 3 to
+7 ns over the corners.
 
 An input beyond the MSA (0.82 of full scale) saturates the quantizer, and the loop recovers
 once the input returns. A stopped clock leaves the DAC at its last code and the integrators run

@@ -128,7 +128,7 @@ state, C1 = 1.657 pF, C2 = 0.555 pF, R_g = 1.97 MOhm, and a passive summing node
 at alpha = 0.2 V per unit with ELD units of 2/3 I_u. Every schematic cites these values.
 
 The circuit is two active-RC integrators on Miller two-stage op-amps with resistive CMFB, a
-resistor-network summing node, a 3-bit flash of StrongARM comparators on a res_high_po
+resistor-network summing node, a 3-bit flash of preamplified StrongARM comparators on a res_high_po
 ladder fed by lvt mirrors, seven kit flip-flops on a clock delayed by an RC stage, and two NRZ
 current-steering DACs of seven thermometer units with PMOS common-mode return sources. The main
 DAC units are two L = 12 um devices in series for a 0.11 % unit sigma, drawn as a
@@ -144,8 +144,9 @@ thresholds, and the first integrator's in-band noise from .noise), then the loop
 one of those errors. The tone bench runs the transistor loop and the model on the same -6 dBFS
 tone from the same instant, and compares their quantizer-input rms. Building the model found
 that the comparators read the outer ladder taps 10 to 20 % wide, which cost the peak SNDR 3 to
-6 dB; the ladder's steps now shorten toward the ends and the comparator pairs are longer
-(doc/failures.rst).
+6 dB. The cause was the StrongARMs' kickback into the summing node's common mode, so each
+comparator now has a static preamplifier in front of its StrongARM and the ladder has equal
+steps (doc/failures.rst).
 
 A small logic block (`rtl/dsm_digital.sv`) counts the ones of T into CODE[2:0] and flags an
 end code held for three cycles or more (OVL). Its testbench plays code records of the loop
