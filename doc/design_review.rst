@@ -159,3 +159,68 @@ covers it now.
        slow).
      - Own row ``dac_update_drain``: the unit drain stays above 300 mV during updates (390 mV
        at slow, 409 mV at tt), which keeps the top unit device 100 mV above its V_DSAT.
+
+Review of the model, the quantizer and the cost of a loop run
+-------------------------------------------------------------
+
+Once every row had a figure, the landed circuit and model were read again and short runs were
+made at tt. Five more cases (M1 to M5) were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The ladder's steps had been shortened toward its ends to meet the comparators' wide
+       outer thresholds. That error was the StrongARMs' kickback into the 2.43 kOhm summing
+       node (comparator 7 read 164.4 mV through the node's impedance and 156.7 mV through
+       10 Ohm at tt), and it ran from +5.5 % at fast to +19.6 % at slow, so no fixed tap ratio
+       could follow it. The shortened steps were a trim set at one corner.
+     - serious
+     - A static preamplifier in front of every StrongARM, so that no clocked gate sits on the
+       summing node or on a ladder tap, and a ladder of equal steps again.
+     - Own row ``threshold_error`` (every threshold within 5.7 mV of its ideal place at tt, slow
+       and fast, with the real summer and ELD DAC on the node).
+   * - M2
+     - The sign-off corners pair resistors and capacitors high with -40 C and low with 85 C,
+       but res_high_po's resistance rises with temperature, so RC reaches +31 % (ss, 1.62 V,
+       85 C, high) and -26 % (ff, 1.98 V, -40 C, low) against the box's 20 %. At RC 0.726 the
+       chosen coefficients give an MSA of 0.698, under 1/sqrt(2).
+     - serious
+     - None yet in the circuit. The two RC extremes are recorded through the error model, and a
+       coefficient search over a box that holds them is recorded without being adopted.
+     - ``make crossings`` (section RC extremes of doc/crossings.rst).
+   * - M3
+     - The kit's flip-flops hold about 1 fC on their internal nodes, under ngspice's default
+       chgtol, so every loop run needed chgtol 1e-16 and cost about 7.3 CPU seconds a clocked
+       cycle at tt. CI took 116 minutes on a clean clone.
+     - serious
+     - A retime flip-flop of our own (``dff``) whose storage nodes carry 5 fF of MIM capacitance,
+       and the solver settings chosen again by the convergence study.
+     - ``make convergence`` (doc/convergence.rst), the ``dff`` bench, and CI's recorded time.
+   * - M4
+     - model_agreement compares the rms of y over 128 cycles, which is mostly the input tone. A
+       c1 of 0.7 times its value moves it by 0.4 dB, and the tone's start phase alone by 0.5 dB,
+       so the 1.5 dB row passes real loop errors. Its -1.13 dB was unexplained.
+     - moderate
+     - Own row ``replay_error_db``: the model's loop filter replays the transistors' own codes and
+       input open loop from their state, and y is compared cycle by cycle. The -1.13 dB came from
+       reading the node inside the comparators' kickback. RST now falls halfway between clock
+       edges.
+     - Row ``replay_error_db`` (at most -10 dB at tt); ``tests/test_tone.py``. The bar catches
+       c1 at 0.8 and d at 0.7 times their values but not at 0.9, and those two cases stay as
+       listed misses.
+   * - M5
+     - The model took a1, a2, b, d and the node's 0.2 V a unit from the design at every corner,
+       and the ELD DAC's units had no mismatch. A d that is 10 % off moves the SNDR at -3 dBFS
+       by about 1.8 dB.
+     - moderate
+     - The summing_node deck measures each path's gain to the node and each ELD unit's step;
+       the model takes a1, a2, b, d, the ELD units and the node's scale from it.
+     - ``tests/test_model.py`` (known summers, a path off, ELD units in either order); the
+       model's parameter lines at every corner and sample.
