@@ -30,9 +30,9 @@ coefficients:
 sizes:
 	$(PYTHON) -m ctdsm.sizing design/coefficients.toml
 
-# solver settings of the loop benches against a tight reference (about an hour on 8 cores)
+# solver settings of the loop benches against a tight reference (about 50 minutes on 3 cores)
 convergence: netlists
-	$(PYTHON) -m ctdsm.convergence --workers 8
+	$(PYTHON) -m ctdsm.convergence --workers 3
 
 # each block's shortest benches at the crossings of the supply, temperature and process ranges
 crossings: netlists

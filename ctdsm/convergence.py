@@ -22,27 +22,26 @@ from . import coefficients, readout, sizing, study
 ROOT = study.ROOT
 OUT = ROOT / "build" / "convergence"
 INCLUDE = ["signoff/dsm.limits.toml", "signoff/frontend.toml", "signoff/quantizer.toml", "signoff/dacs.toml"]
-SETTLE = 10
-CYCLES = 40
+SETTLE = 5
+CYCLES = 20
 PERIOD = 50e-9
 AGREEMENT_PCT = 0.2
 
 # name: (solver line, print step and step limit of the transient); ngspice also limits the
 # step to the print step
 SETTINGS = {
-    "gear_trtol_3": (".option method=gear klu trtol=3", "0.5n", "1n"),
     "gear_chgtol_1e-16": (".option method=gear klu chgtol=1e-16", "0.5n", "1n"),
-    "gear_chgtol_3e-16": (".option method=gear klu chgtol=3e-16", "0.5n", "1n"),
-    "gear_chgtol_1e-16_5n": (".option method=gear klu chgtol=1e-16", "5n", "5n"),
-    "trap_chgtol_1e-16": (".option method=trap klu chgtol=1e-16", "0.5n", "1n"),
-    "trap_chgtol_1e-15": (".option method=trap klu chgtol=1e-15", "0.5n", "1n"),
-    "trap_chgtol_1e-15_2n": (".option method=trap klu chgtol=1e-15", "2n", "2n"),
+    "gear_chgtol_1e-15": (".option method=gear klu chgtol=1e-15", "0.5n", "1n"),
+    "gear_chgtol_1e-14": (".option method=gear klu chgtol=1e-14", "0.5n", "1n"),
+    "gear_chgtol_1e-15_2n": (".option method=gear klu chgtol=1e-15", "2n", "2n"),
+    "gear_chgtol_1e-14_2n": (".option method=gear klu chgtol=1e-14", "2n", "2n"),
     "reference": (".option method=gear klu reltol=1e-4 chgtol=1e-17", "0.1n", "0.1n"),
 }
 REFERENCE = "reference"
 CORNERS = ("tt", "slow")
 INPUTS = (0.0, -0.5)
 
+# The run pauses where the clock starts, so that ngspice counts the start-up's CPU seconds apart.
 DECK = """convergence: closed loop at a DC input, solver setting {name}
 .include {benches}/modulator.spice
 .param vin_fs=0 settle={settle} cycles={cycles}
@@ -53,12 +52,23 @@ DECK = """convergence: closed loop at a DC input, solver setting {name}
 set wr_vecnames
 set wr_singlescale
 save {vectors}
+stop when time > {t_clock}
 run
-wrdata codes.txt {vectors}
 rusage trantime tranpoints
+delete all
+resume
+rusage trantime tranpoints
+wrdata codes.txt {vectors}
 .endc
 .end
 """
+T_CLOCK = 1.75e-6
+T_RELEASE = 2e-6
+
+
+def clocked_cycles():
+    """Clock periods from the clock's start to the end of the run, as modulator.spice sets them."""
+    return round((T_RELEASE - T_CLOCK) / PERIOD) + SETTLE + CYCLES + 2
 
 
 def bench_name(setting):
@@ -73,7 +83,8 @@ def write_configuration():
         deck = OUT / f"{bench_name(setting)}.sp"
         deck.parent.mkdir(parents=True, exist_ok=True)
         deck.write_text(DECK.format(name=setting, benches=ROOT / "benches", settle=SETTLE, cycles=CYCLES,
-                                    options=options, print_step=print_step, step=step, vectors=vectors))
+                                    options=options, print_step=print_step, step=step, vectors=vectors,
+                                    t_clock=f"{T_CLOCK:g}"))
         tables.append(("bench", {"name": bench_name(setting), "deck": str(deck.relative_to(ROOT)), "minutes": 240}))
     return study.write_configuration(OUT / "convergence.toml", INCLUDE, tables)
 
@@ -87,7 +98,8 @@ class Point:
     code_pct: float = float("nan")
     errors: int = -1
     cpu_s: float = float("nan")
-    cycles: int = 0
+    startup_s: float = float("nan")
+    points: int = 0
     note: str = ""
 
 
@@ -113,10 +125,24 @@ def read_point(point):
     try:
         measure(point, readout.read_named(found[0]))
         log = (found[0].parent / "run.log").read_text()
-        point.cpu_s = float(re.search(r"Transient analysis time = ([0-9.eE+-]+)", log).group(1))
-    except (readout.ReadoutError, AttributeError, OSError) as error:
-        point.note = str(error) or "no CPU time in run.log"
+        point.startup_s, point.cpu_s, point.points = read_usage(log)
+    except (readout.ReadoutError, ValueError, OSError) as error:
+        point.note = str(error)
     return point
+
+
+def read_usage(log):
+    """(start-up CPU s, whole run's CPU s, time points) from the two rusage reports in a run.log."""
+    times = [float(t) for t in re.findall(r"Transient analysis time = ([0-9.eE+-]+)", log)]
+    points = [int(n) for n in re.findall(r"Transient timepoints = ([0-9]+)", log)]
+    if len(times) != 2 or len(points) != 2 or not 0 < times[0] < times[1]:
+        raise ValueError("run.log lacks the start-up and the whole run's CPU time")
+    return times[0], times[1], points[1]
+
+
+def per_cycle(point):
+    """CPU seconds a clocked cycle, start-up taken off."""
+    return (point.cpu_s - point.startup_s) / clocked_cycles()
 
 
 def measure(point, record):
@@ -128,7 +154,6 @@ def measure(point, record):
     point.mean_pct = 100 * (offset.input_side - table["loop"]["g"] * readout_mean_x2(record, span, table))
     point.code_pct = readout.code_error_pct(span.ones, point.vin)
     point.errors = readout.decision_errors(record, span, threshold)
-    point.cycles = int(round(record["time"][-1] / PERIOD))
 
 
 def readout_mean_x2(record, span, table):
@@ -164,12 +189,17 @@ def report(points, path, command):
         f"Generated by ``{command}`` (``ctdsm/convergence.py``); do not edit by hand.",
         "",
         "Each run is the schematic of the whole modulator through ``signoff sim`` with no mismatch, "
-        f"read over {CYCLES} cycles after {SETTLE} settling ones. *Mean* is the long-run mean output "
+        f"read over a window of {CYCLES} cycles after {SETTLE} settling ones, {clocked_cycles()} clocked "
+        "cycles in all after the start-up. The window is the dc deck's with a shorter count, so that "
+        "the reference's four runs end within an hour on three cores. *Mean* is the long-run mean output "
         "that the window predicts (window mean corrected for the first integrator's state change), "
         "minus the input, in percent of full scale; *window* is the plain window mean minus the "
-        "input. *Errors* counts cycles with a decision error. CPU seconds are those of the whole "
-        f"run, start-up included, as ngspice counts them, over its simulated cycles. A setting agrees where every point is "
-        f"within {AGREEMENT_PCT} % of full scale of the reference's mean and shows no decision error.",
+        "input. *Errors* counts cycles with a decision error. CPU seconds are ngspice's own count for "
+        "the whole run. The run pauses where the clock starts, so the start-up's share is known, and "
+        "*CPU s a cycle* is the rest over the clocked cycles. Each run had a core of its own, with "
+        "two other runs of the study and other work beside it on the eight cores. A setting agrees "
+        f"where every point is within {AGREEMENT_PCT} % of full scale of the reference's mean and "
+        "shows no decision error.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -192,16 +222,18 @@ def report(points, path, command):
         "     - Window (%)",
         "     - Errors",
         "     - CPU s",
+        "     - Start-up CPU s",
         "     - CPU s a cycle",
+        "     - Time points",
         "     - Against reference (%)",
     ]
     for p in points:
         reference = by_key.get((REFERENCE, p.corner, p.vin))
         against = p.mean_pct - reference.mean_pct if reference else float("nan")
-        per_cycle = p.cpu_s / p.cycles if p.cycles else float("nan")
         lines += [f"   * - {p.setting}", f"     - {p.corner}", f"     - {p.vin:+.1f}", f"     - {p.mean_pct:+.3f}",
                   f"     - {p.code_pct:+.3f}", f"     - {p.errors if p.errors >= 0 else 'n/a'}",
-                  f"     - {p.cpu_s:.0f}", f"     - {per_cycle:.2f}",
+                  f"     - {p.cpu_s:.0f}", f"     - {p.startup_s:.0f}", f"     - {per_cycle(p):.2f}",
+                  f"     - {p.points}",
                   f"     - {against:+.3f}" if p.setting != REFERENCE else "     - "]
     lines += ["", "Verdict", "-------", ""]
     states, choice = verdict(points)
@@ -218,7 +250,7 @@ def report(points, path, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--workers", type=int, default=8)
+    parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--only", nargs="*", default=None, help="run these settings; read the others' earlier runs")
     parser.add_argument("--out", default=str(ROOT / "doc" / "convergence.rst"))
     arguments = parser.parse_args(argv)

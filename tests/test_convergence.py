@@ -1,6 +1,8 @@
 """The verdict of the solver-setting study."""
 
-from ctdsm.convergence import REFERENCE, Point, verdict
+import pytest
+
+from ctdsm.convergence import CYCLES, REFERENCE, SETTLE, Point, clocked_cycles, per_cycle, read_usage, verdict
 
 
 def points(cheap_cpu=100.0, dear_cpu=300.0, cheap_mean=0.05, cheap_errors=0):
@@ -31,3 +33,23 @@ def test_a_failed_reference_lets_nothing_agree():
     assert verdict(found)[1] == "none"
     found = [p for p in points() if p.setting != REFERENCE]
     assert verdict(found)[1] == "none"
+
+
+LOG = """Transient analysis time = 24.5
+Transient timepoints = 3012
+Transient analysis time = 140.5
+Transient timepoints = 11411
+"""
+
+
+def test_start_up_and_whole_run_read_from_the_log():
+    assert read_usage(LOG) == (24.5, 140.5, 11411)
+    point = Point("cheap", "tt", 0.0, cpu_s=140.5, startup_s=24.5)
+    assert per_cycle(point) * clocked_cycles() == 116.0
+    assert clocked_cycles() == 5 + SETTLE + CYCLES + 2
+
+
+def test_a_log_without_both_reports_fails():
+    for log in ("", LOG.split("Transient analysis time = 140.5")[0], LOG.replace("24.5", "150.5")):
+        with pytest.raises(ValueError):
+            read_usage(log)
