@@ -249,3 +249,25 @@ Error model
   MAKEFLAGS and its relatives before it calls the flow (it then passed under ``make -j2``), and
   ``make test`` runs the unit tests first again.
 
+
+Retime and solver settings
+--------------------------
+
+* **The loop runs cost twice what they should, because the kit's flip-flops hold too little
+  charge.** The internal nodes of sky130_fd_sc_hd__dfxtp_1 hold about 1 fC, below ngspice's
+  default chgtol of 10 fC, so every loop bench needed chgtol 1e-16 (7.3 CPU s a clocked cycle
+  at tt). Fix: the retime uses a flop of our own (xschem/dff.sch), a static master-slave pair
+  of clocked-inverter latches whose four storage nodes each carry a 1.6 x 1.6 um MIM capacitor
+  (about 5 fF, with the gates and junctions 6.5 to 11 fF by estimate). In the convergence study
+  (doc/convergence.rst, 20-cycle window, schematic) the default chgtol now agrees with the
+  reference within 0.11 % of full scale at tt and slow, inputs 0 and -0.5, with no decision
+  error, at 3.3 to 3.8 CPU s a clocked cycle. At chgtol 1e-16 the new flop costs the same as
+  the kit's (7.2 CPU s a cycle at tt), so the saving is the looser chgtol alone.
+* **The flop's bench first read no clock-to-output at slow.** Q took its initial state from the
+  operating point, and at slow it started high, so the first capturing edge moved nothing.
+  Fix: the bench's first clock edge sets Q low and the measured edges come after it.
+* **The setup search first aborted with a time step too small** at 58.16 ns, beside a corner
+  of the data source's PWL, and its bisection lost its values after the first step. The abort's
+  cause was not found; with the data edge as a pulse source whose delay moves, it did not
+  recur. The values were lost because every transient makes a new current plot, so the search
+  now keeps them in the const plot.
