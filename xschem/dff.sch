@@ -12,6 +12,7 @@ T {Each storage node carries a MIM capacitor of about 5 fF, so that it holds mor
 T {local inverted clock} -360 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -90 0 0 {name=MCP L=0.15 W=0.84 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -90 0 1 {name=l1 sig_type=std_logic lab=VDD}
+T {drives four gates only} -260 -124 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=MCN L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -280 -120 0 1 {name=l3 sig_type=std_logic lab=VDD}
@@ -66,6 +67,7 @@ N 260 -150 260 60 {}
 N 260 60 280 60 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -90 0 0 {name=MMP L=0.15 W=0.84 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -90 0 1 {name=l23 sig_type=std_logic lab=VDD}
+T {drives MB and the slave's input} 540 -124 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MMN L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 -120 0 1 {name=l25 sig_type=std_logic lab=VDD}
@@ -79,6 +81,7 @@ N 460 0 480 0 {}
 C {devices/lab_pin.sym} 400 120 0 1 {name=l27 sig_type=std_logic lab=MA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=CMA model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 180 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {1.6 x 1.6 um, about 5 fF} 420 140 0 0 0.2 0.2 {}
 N 400 -45 400 120 {}
 N 120 -45 320 -45 {}
 N 320 -45 400 -45 {}
@@ -86,6 +89,7 @@ N 400 -45 460 -45 {}
 C {devices/lab_pin.sym} 620 120 0 1 {name=l29 sig_type=std_logic lab=MB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 150 0 0 {name=CMB model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 180 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {1.6 x 1.6 um, about 5 fF} 640 140 0 0 0.2 0.2 {}
 N 620 -45 620 120 {}
 N 520 -45 560 -45 {}
 N 560 -45 620 -45 {}
@@ -133,6 +137,7 @@ N 920 -150 920 60 {}
 N 920 60 940 60 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 -90 0 0 {name=MKP L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -90 0 1 {name=l47 sig_type=std_logic lab=VDD}
+T {keeper loop, minimum size} 1200 -124 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 0 0 0 {name=MKN L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 0 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 -120 0 1 {name=l49 sig_type=std_logic lab=VDD}
@@ -146,6 +151,7 @@ N 1120 0 1140 0 {}
 C {devices/lab_pin.sym} 1060 120 0 1 {name=l51 sig_type=std_logic lab=SA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 150 0 0 {name=CSA model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 180 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {1.6 x 1.6 um, about 5 fF} 1080 140 0 0 0.2 0.2 {}
 N 1060 -45 1060 120 {}
 N 780 -45 980 -45 {}
 N 980 -45 1060 -45 {}
@@ -153,6 +159,7 @@ N 1060 -45 1120 -45 {}
 C {devices/lab_pin.sym} 1280 120 0 1 {name=l53 sig_type=std_logic lab=SB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 150 0 0 {name=CSB model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 180 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {1.6 x 1.6 um, about 5 fF} 1300 140 0 0 0.2 0.2 {}
 N 1280 -45 1280 120 {}
 N 1180 -45 1220 -45 {}
 N 1220 -45 1280 -45 {}
@@ -165,6 +172,7 @@ C {devices/lab_pin.sym} 1440 -90 0 1 {name=l55 sig_type=std_logic lab=VDD}
 T {drives two DAC switch drivers, a logic input and the wire} 1460 -124 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 0 0 0 {name=MON L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 0 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {half the PMOS width} 1460 14 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1440 -120 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1440 30 0 1 {name=l58 sig_type=std_logic lab=VSS}
 N 1440 -60 1440 -45 {}
