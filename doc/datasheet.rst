@@ -453,12 +453,67 @@ the DAC units take 59 % of the noise power, the reference current 14 %, the DAC 
 11 %, the input resistors 10 % and the op-amp 7 %.
 
 The thresholds deck finds each comparator's threshold by bisection on a DC input at the summing
-node, with the real ladder and clock. Each comparator is a static preamplifier (the signal and
-reference pairs on fixed tails into resistor loads) in front of a StrongARM, so no clocked gate
-sits on the summing node or on a ladder tap, and the ladder has six equal steps. The threshold
-error deck measures the same thresholds with the summer and the ELD DAC on the node, driven from
-the input and the two integrator outputs through 50 Ohm; its worst error is the threshold_error
-row (0.26 mV at tt, schematic, commit of this change).
+node, with the real ladder and clock.
+
+Quantizer
+---------
+
+Each comparator is a static preamplifier in front of a StrongARM. The preamplifier's signal
+pair (YP, YN) and reference pair (two ladder taps) sit on fixed tails mirrored from the ladder's
+ILN diode, about 23 uA each at tt, and sum their currents into two 20 kOhm loads. The StrongARM's
+own pair reads the two loads. No clocked gate sits on the summing node or on a tap, so the
+kickback that used to pull the node's common mode down during the decision is gone, and the
+fixed tails give both pairs the same gm whatever their common mode (doc/failures.rst). The ladder
+has six equal steps of 2 kOhm, so the taps sit at (k - 4) x 400/7 mV.
+
+The threshold error deck (``benches/threshold_error.sp``) measures the seven thresholds with the
+summer and the ELD DAC on the node, driven from the input and the two integrator outputs through
+50 Ohm, and reads each threshold as the node's own differential voltage. The figures below are
+``signoff sim`` runs of the schematic at commit 59b95b0, without mismatch unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - tt
+     - slow
+     - fast
+   * - Worst threshold error, signed (mV, limit ±5.7)
+     - threshold_error
+     - +0.19
+     - +1.25
+     - +1.09
+   * - Summing node time constant (ns, limit 1)
+     - node_tau
+     - 0.68
+     - 0.76
+     - 0.59
+   * - Comparator offset sigma, 30 samples (mV, limit 5.71)
+     - cmp_offset
+     - 4.03
+     -
+     -
+   * - Decision time at 1 mV from CLKB (ns)
+     - cmp_speed
+     -
+     - 0.69
+     - 0.45
+   * - Preamplifier gain / group delay at 10 MHz (ns)
+     - (AC run, scratch)
+     - 2.28 / 0.41
+     - 2.06 / 0.50
+     -
+   * - Modulator power (mW, limit 5)
+     - power
+     - 2.24
+     -
+     -
+
+The preamplifier's delay adds to the loop's excess delay, and the ELD deck does not see it,
+because it measures from the CLK pin to the DAC's current. At slow the two together are about
+7.4 ns against the box's 7.5 ns. The loop benches (dc, tone, offset) and the model's peak SNDR
+were not rerun with the preamplifier.
 
 Main DAC unit array
 -------------------

@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 780 -350 0 0 {name=l28 lab=BN}
 C {devices/lab_pin.sym} 820 -320 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 820 -350 0 0 {name=l30 lab=VSS}
 T {matches M15} 850 -360 0 0 0.2 0.2 {}
-T {StrongARM latch} -400 -200 0 0 0.2 0.2 {}
+T {StrongARM latch} -400 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 L=0.35 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l32 lab=XN}
