@@ -127,8 +127,11 @@ let tlook = tramp + tclk
 meas tran tflip when v(d7)=$&half rise=1 td=$&tlook
 let nflip = floor((tflip - v(par_tfirst)[0])/tclk) + 1
 meas tran tsample when v(clkb)=$&half rise=$&nflip
-meas tran vflip find v(yp_src,yn_src) at=$&tsample
-meas tran vtaps find v(xquant.rp3,xquant.rn3) at=$&tsample
+* meas in the control block takes no node pairs, so the differences are vectors first
+let drive = v(yp_src) - v(yn_src)
+let top_taps = v(xquant.rp3) - v(xquant.rn3)
+meas tran vflip find drive at=$&tsample
+meas tran vtaps find top_taps at=$&tsample
 let thr7_err_mv = 1000*(vflip - step/2 - vtaps)
 let ladder_top_mv = 1000*vtaps
 echo "thr7_err_mv = $&thr7_err_mv"

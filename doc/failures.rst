@@ -254,8 +254,9 @@ Quantizer kickback
 ------------------
 
 * **The outer thresholds read wide because the StrongARMs pulled the summing node's common mode
-  down during the decision.** With equal ladder steps the thresholds deck read comparator 7 at
-  183.7 mV at tt and 196.4 mV at slow against 171.4 mV. Scratch runs at the same input (tt) showed
+  down during the decision.** With equal ladder steps a scratch copy of the thresholds deck
+  (comparator 7 only, not in CI) read 183.7 mV at tt and 196.4 mV at slow against 171.4 mV.
+  Scratch transients at that input (tt) showed
   the node's common mode 60 to 67 mV below VCM between 0.15 and 0.6 ns after CLKB, and the
   ladder taps' only about 40 mV below. The fourteen input gates on the node turn on at the edge and
   go into triode as DP and DN fall, and the node gives their channel charge through 2.43 kOhm. A
@@ -263,8 +264,9 @@ Quantizer kickback
   a larger input to balance it, in proportion to the tap. That is why the error grew toward the
   ends, and why it grew at slow, where the overdrive is smallest and the resistors are highest.
   Scratch runs that held only the node's common mode (an ideal common-mode clamp) read 170.3 mV at
-  tt, and a 10 pF capacitor across the node (differential only) read 170.9 mV with the old ladder,
-  worse than 164.4 mV. Attempts, comparator 7 with equal steps:
+  tt, and a 10 pF capacitor across the node (differential only) read 170.9 mV with the shortened
+  ladder steps, worse than the 164.4 mV without it. Attempts, comparator 7 with equal steps, all
+  scratch runs:
 
   1. Kickback dummies on CLK (M15 to M18) at 2/3 and 1 times the input device's width: 166.4 and
      156.0 mV at tt, 193.9 and 187.5 mV at slow. No width follows both corners.
@@ -278,7 +280,19 @@ Quantizer kickback
 
   Fix: a static preamplifier in front of each StrongARM. Its two pairs (the old input devices,
   always on with a fixed tail from the ladder's ILN mirror) sum the input and the taps into
-  15 to 20 kOhm loads, and the StrongARM's own pair reads the preamplifier's outputs. No clocked
+  20 kOhm loads, and the StrongARM's own pair reads the preamplifier's outputs. No clocked
   gate sits on the summing node or on a tap, and a fixed tail sets each pair's gm whatever its
-  common mode. The ladder has equal steps again. The thresholds deck then read comparator 7 at
-  172.7, 171.7 and 173.2 mV at tt, slow and fast.
+  common mode. The ladder has equal steps again. The threshold error deck (summer and ELD DAC on
+  the node) reads a worst error of +0.19, +1.25 and +1.09 mV at tt, slow and fast (signoff sim
+  at 59b95b0).
+* **The first preamplifier doubled the comparator offset.** With tails of 12 uA (W = 6, L = 1),
+  15 kOhm loads and a latch pair of W = 3, L = 0.5, the comparator offset sigma read 7.62 mV over
+  30 samples at tt (limit 5.71): the preamplifier's gain of about 1.5 let the StrongARM's own
+  offset through. Fix: tails of W = 12 (23 uA), 20 kOhm loads and a latch pair of W = 6, for a
+  gain of 2.3 at tt and 2.1 at slow. It reads 4.03 mV (30 samples, tt, 59b95b0), against 3.69 mV
+  for the StrongARM inputs alone. The preamplifier's group delay is 0.41 ns at tt and 0.50 ns at
+  slow, which the ELD deck does not see. Not fixed: at slow the ELD (6.85 ns) and this delay
+  together come to about 7.35 ns against the box's 7.5 ns.
+* **The ladder settling deck never printed its threshold figures.** Its control block measured
+  ``v(yp_src,yn_src)``, which meas there does not accept, so thr7_err_mv and ladder_top_mv were
+  empty in every run. Fix: the differences are vectors first.
