@@ -417,11 +417,11 @@ formula would give 0.957.
      - 0.9978
      - 0.9967
      - 0.9981
-   * - Outer thresholds, comparators 1 and 7 (mV, ideal ±171.4)
+   * - Outer thresholds, comparators 1 and 7 (mV, ideal ±171.4; signoff sim at 59b95b0)
      - thresholds
-     - ±172.7
-     - ±171.7
-     - ±173.2
+     - ±172.1
+     - ±171.1
+     - ±172.9
    * - In-band input-referred noise (uV rms)
      - noise
      - 65.4
