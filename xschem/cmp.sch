@@ -19,7 +19,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 -650 0 0 {name=R1 W=1.41 L=84.4 model=res_hig
 C {devices/lab_pin.sym} 0 -680 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 -620 0 0 {name=l2 lab=PA}
 C {devices/lab_pin.sym} -20 -650 0 0 {name=l3 lab=VSS}
-T {20 kOhm: 0.46 V below VDD at 23 uA, gain about 3} 50 -660 0 0 0.2 0.2 {}
+T {20 kOhm: 0.46 V below VDD at 23 uA, gain 2.3 at tt} 50 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -650 0 0 {name=R2 W=1.41 L=84.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -680 0 0 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 400 -620 0 0 {name=l5 lab=PB}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l63 lab=DP}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l64 lab=PB}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l65 lab=TAILS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l66 lab=VSS}
-T {3 um2: its offset divides by the preamplifier gain of about 3} 50 190 0 0 0.2 0.2 {}
+T {3 um2: its offset divides by the preamplifier gain of 2.1 to 2.3} 50 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M10 L=0.5 W=6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l67 lab=DN}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l68 lab=PA}
