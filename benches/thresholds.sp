@@ -39,7 +39,7 @@ rclock clk_source clk 50
 
 * The step is set by truncation error control at trtol=1. In a step study of this deck at tt
 * without mismatch, comparator 7 read 172.14 mV with a 6 ps limit and reltol 1e-4, and the same
-* here in an eighth of the CPU time per run.
+* here in a sixth of the CPU time per run.
 .option trtol=1
 .tran 200p 5n
 
