@@ -510,10 +510,15 @@ summer and the ELD DAC on the node, driven from the input and the two integrator
      -
      -
 
+The ELD deck reads 4.05, 6.85 and 2.97 ns at tt, slow and fast, and the ladder settling deck
+reads the top threshold 0.16 mV from its own taps at tt. The model bench at tt (``signoff sim``
+at 59b95b0, block decks on the schematic) reads a peak SNDR of 63.5 dB without mismatch and
+61.1 to 63.1 dB over its five mismatch samples. It was not run at slow or fast.
+
 The preamplifier's delay adds to the loop's excess delay, and the ELD deck does not see it,
 because it measures from the CLK pin to the DAC's current. At slow the two together are about
-7.4 ns against the box's 7.5 ns. The loop benches (dc, tone, offset) and the model's peak SNDR
-were not rerun with the preamplifier.
+7.35 ns against the box's 7.5 ns. The transistor loop benches (dc, tone, offset) were not rerun
+with the preamplifier.
 
 Main DAC unit array
 -------------------
