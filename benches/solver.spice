@@ -1,6 +1,6 @@
 * Solver settings of every loop bench, from the convergence study (doc/convergence.rst).
-* The retime flops' storage nodes hold about 13 fC, more than the default chgtol of 1e-14 C, so
-* the step control follows their clock edges without a tighter chgtol. This is the cheapest
-* setting that agreed with the reference at both corners and inputs of the study.
-.option method=gear klu chgtol=1e-14
-.param print_step=2n max_step=2n
+* The retime flops' storage nodes hold more than 10 fC, yet at the default chgtol the step still
+* crossed CLKD's edge together with a retimed bit in the dc bench's 200 cycles. chgtol 1e-15
+* agreed with the reference and was clean there, 1.3 times cheaper than 1e-16.
+.option method=gear klu chgtol=1e-15
+.param print_step=0.5n max_step=1n

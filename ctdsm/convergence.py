@@ -39,6 +39,19 @@ SETTINGS = {
     "reference": (".option method=gear klu reltol=1e-4 chgtol=1e-17", "0.1n", "0.1n"),
 }
 REFERENCE = "reference"
+
+# Settings that agreed in the window but showed decision errors in a loop bench's longer run.
+# The dc bench logs are under build/signoff of that run; each entry names the run.
+REJECTED = {
+    "gear_chgtol_1e-14": "dc bench at tt, input 0, 200 cycles (circuit of f52c0b3): 4 decision errors, "
+                         "T4 crossing 14 to 28 ps ahead of CLKD's interpolated edge, in the same time step",
+    "gear_chgtol_1e-14_2n": "dc bench at tt, input 0, 200 cycles (circuit of f52c0b3): 3 decision errors, "
+                            "T4 crossing 22 to 27 ps ahead of CLKD's interpolated edge, in the same time step",
+}
+# What benches/solver.spice holds, and why, where that differs from the cheapest agreeing setting
+ADOPTED = ("gear_chgtol_1e-15", "it also read no decision error in the dc bench's 200 cycles at tt and "
+           "input 0 (circuit of f52c0b3), which the 2 ns variant has not been run through, and the two "
+           "settings at the default chgtol failed that run")
 CORNERS = ("tt", "slow")
 INPUTS = (0.0, -0.5)
 
@@ -164,11 +177,13 @@ def readout_mean_x2(record, span, table):
     return readout.time_mean(record["time"], x2p - x2n, start, stop) / sizes.output_scale[1]
 
 
-def verdict(points):
+def verdict(points, rejected=None):
     """({setting: (points that fail, points, CPU seconds)}, the cheapest setting that agrees or "none").
 
     A point fails where it has a note or a decision error, or lies more than AGREEMENT_PCT from the
-    reference's mean at the same corner and input; a reference that failed itself lets nothing agree."""
+    reference's mean at the same corner and input; a reference that failed itself lets nothing agree,
+    and a setting that a longer run rejected never agrees."""
+    rejected = REJECTED if rejected is None else rejected
     reference = {(p.corner, p.vin): p for p in points if p.setting == REFERENCE}
     trusted = {key: p for key, p in reference.items() if not p.note and p.errors == 0}
     states = {}
@@ -177,7 +192,7 @@ def verdict(points):
         bad = [p for p in own if p.note or p.errors != 0 or (p.corner, p.vin) not in trusted
                or not abs(p.mean_pct - trusted[(p.corner, p.vin)].mean_pct) <= AGREEMENT_PCT]
         states[setting] = (len(bad), len(own), sum(p.cpu_s for p in own))
-    agreeing = [(cpu, setting) for setting, (bad, _, cpu) in states.items() if not bad]
+    agreeing = [(cpu, setting) for setting, (bad, _, cpu) in states.items() if not bad and setting not in rejected]
     return states, (min(agreeing)[1] if agreeing else "none")
 
 
@@ -249,10 +264,14 @@ def report(points, path, command):
     for setting, (bad, total, cpu) in states.items():
         state = "agrees" if not bad else f"fails at {bad} of {total} points"
         lines.append(f"* ``{setting}``: {state}, {cpu:.0f} CPU seconds in all.")
+        if setting in REJECTED:
+            lines.append(f"  Rejected by a longer run: {REJECTED[setting]}.")
     for p in points:
         if p.note:
             lines.append(f"* {p.setting} at {p.corner}, {p.vin:+.1f}: {p.note}")
     lines += ["", f"Cheapest setting that agrees: ``{choice}``.", ""]
+    if ADOPTED[0] != choice:
+        lines += [f"Adopted in ``benches/solver.spice``: ``{ADOPTED[0]}``, because {ADOPTED[1]}.", ""]
     path.write_text("\n".join(lines))
     return choice
 

@@ -255,14 +255,22 @@ Retime and solver settings
 
 * **The loop runs cost twice what they should, because the kit's flip-flops hold too little
   charge.** The internal nodes of sky130_fd_sc_hd__dfxtp_1 hold about 1 fC, below ngspice's
-  default chgtol of 10 fC, so every loop bench needed chgtol 1e-16 (7.3 CPU s a clocked cycle
-  at tt). Fix: the retime uses a flop of our own (xschem/dff.sch), a static master-slave pair
+  default chgtol of 10 fC, so every loop bench needs chgtol 1e-16 (7.3 CPU s a clocked cycle
+  at tt). The retime now uses a flop of our own (xschem/dff.sch), a static master-slave pair
   of clocked-inverter latches whose four storage nodes each carry a 1.6 x 1.6 um MIM capacitor
   (about 5 fF, with the gates and junctions 6.5 to 11 fF by estimate). In the convergence study
-  (doc/convergence.rst, 20-cycle window, schematic) the default chgtol now agrees with the
-  reference within 0.11 % of full scale at tt and slow, inputs 0 and -0.5, with no decision
-  error, at 3.3 to 3.8 CPU s a clocked cycle. At chgtol 1e-16 the new flop costs the same as
-  the kit's (7.2 CPU s a cycle at tt), so the saving is the looser chgtol alone.
+  (doc/convergence.rst, 20-cycle window, schematic of f52c0b3) the default chgtol agreed with
+  the reference within 0.11 % of full scale at tt and slow, inputs 0 and -0.5, with no decision
+  error, at 3.3 to 3.8 CPU s a clocked cycle. It is not fixed: the dc bench's 200 cycles at tt
+  and input 0 read 4 decision errors at the default chgtol with a 1 ns step and 3 with a 2 ns
+  step. In each, T4 crossed 14 to 28 ps ahead of CLKD's interpolated edge, in the same time
+  step as the clock, where the flop needs 0.3 ns. The same run at slow and -0.5 with the 2 ns
+  step was clean. The clock nodes still hold little charge (the flop's own CLKN about 3 fF, the
+  kit cells of the clock generator about 1 fC), which we suspect lets the step cross the edge.
+  Not tried yet: storage capacitance on CLKN and kit-free clock buffers. The loop benches now
+  run at chgtol 1e-15, whose 200 dc cycles at tt read no decision error, at 5.6 CPU s a clocked
+  cycle in the study against 7.2 at 1e-16 (where the new flop costs as much as the kit's), so
+  1.3 times cheaper and not the factor of 2 we aimed at.
 * **The flop's bench first read no clock-to-output at slow.** Q took its initial state from the
   operating point, and at slow it started high, so the first capturing edge moved nothing.
   Fix: the bench's first clock edge sets Q low and the measured edges come after it.

@@ -53,3 +53,8 @@ def test_a_log_without_both_reports_fails():
     for log in ("", LOG.split("Transient analysis time = 140.5")[0], LOG.replace("24.5", "150.5")):
         with pytest.raises(ValueError):
             read_usage(log)
+
+
+def test_a_setting_rejected_by_a_longer_run_never_agrees():
+    assert verdict(points(), rejected={"cheap": "decision errors in 200 cycles"})[1] == "dear"
+    assert verdict(points(), rejected={})[1] == "cheap"
