@@ -78,7 +78,7 @@ def model_runs(out, corner):
     """{run: figures} of the model bench at one corner: the run without mismatch and each sample."""
     folder = Path(out) / "spec" / "model"
     runs = {}
-    for path in sorted(folder.glob(f"{corner}*/run.log")):
+    for path in sorted(folder.glob(f"{corner}*/command.log")):
         name = path.parent.name
         if name == corner or name.startswith(f"{corner}_sample_"):
             runs[name] = run_figures(path)

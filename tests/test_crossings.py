@@ -17,7 +17,7 @@ def test_box_holds_every_measured_ratio_in_whole_percent():
 
 def write_run(folder, name, figures):
     (folder / name).mkdir(parents=True)
-    (folder / name / "run.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items())
+    (folder / name / "command.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items())
                                            + "worst point: rc+ eld- pole+\n")
 
 
