@@ -3,10 +3,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := signoff/dsm.toml signoff/dac_array.toml
 PYTHON := python3
-# More runs than cores, so that the nine 200-cycle dc runs start behind the model's eighteen runs
-# and the thirty offset samples instead of waiting for them to end. A loop run holds about
-# 0.6 GB, so twenty stay within the machine's memory.
-SIGNOFF_JOBS := 20
+# One simulation a core: twenty on eight cores cost each run about 1.5 times its CPU alone and
+# eight about 1.35 times. The locked rows put the nine dc runs first, so they start first.
+SIGNOFF_JOBS := $(shell nproc)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OPENBLAS_NUM_THREADS := 1
@@ -22,6 +21,9 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# the retime's netlist holds the flop's
+build/xschem/retime.spice: xschem/dff.sch xschem/dff.sym
 
 # loop coefficients by S-figure selection (a few minutes); the result is committed
 coefficients:

@@ -18,7 +18,7 @@ def simulate(tmp_path, decks):
         config += ["", "[[bench]]", f'name = "{name}"', f'deck = "{tmp_path / name}.sp"']
     (tmp_path / "test.toml").write_text("\n".join(config) + "\n")
     out = tmp_path / "out"
-    subprocess.run(["signoff", "sim", str(tmp_path / "test.toml"), *decks, "--corner", "tt", "-j", "2", "--out", str(out)],
+    subprocess.run(["signoff", "sim", str(tmp_path / "test.toml"), *decks, "--corner", "tt", "-j", str(min(len(decks), 8)), "--out", str(out)],
                    cwd=ROOT, capture_output=True)
     figures = {}
     for name in decks:
