@@ -77,12 +77,12 @@ wrdata codes.txt {vectors}
 .end
 """
 T_CLOCK = 1.75e-6
-T_RELEASE = 2e-6
+T_RELEASE = T_CLOCK + 275e-9          # halfway between two clock edges
 
 
 def clocked_cycles():
     """Clock periods from the clock's start to the end of the run, as modulator.spice sets them."""
-    return round((T_RELEASE - T_CLOCK) / PERIOD) + SETTLE + CYCLES + 2
+    return (T_RELEASE - T_CLOCK) / PERIOD + SETTLE + CYCLES + 2
 
 
 def bench_name(setting):

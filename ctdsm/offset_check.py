@@ -42,7 +42,8 @@ def copies():
         (OUT / f"dsm_{name}.spice").write_text(text)
         (OUT / f"modulator_{name}.spice").write_text(harness.replace("../spice/dsm.spice", str(OUT / f"dsm_{name}.spice")))
         deck = convergence.DECK.format(name=name, benches=OUT, settle=convergence.SETTLE, cycles=convergence.CYCLES,
-                                       options=f".include {SOLVER}", print_step="{print_step}", step="{max_step}", vectors=vectors)
+                                       options=f".include {SOLVER}", print_step="{print_step}", step="{max_step}", vectors=vectors,
+                                       t_clock=f"{convergence.T_CLOCK:g}")
         deck = deck.replace(f"{OUT}/modulator.spice", str(OUT / f"modulator_{name}.spice"))
         deck = deck.replace("convergence: closed loop at a DC input, solver setting", "offset check: planted offset")
         (OUT / f"{name}.sp").write_text(deck)

@@ -264,8 +264,9 @@ The loop filter is a feed-forward chain of two active-RC integrators with a reso
 the second back into the first. A resistor network sums both integrator outputs, the input
 (weight b = 1 + d, so that the STF is one at DC) and the direct ELD DAC at the quantizer's
 summing node, 0.2 V per unit of y. Seven comparators (a static preamplifier and a StrongARM)
-on a res_high_po ladder decide on CLK's rising edge, seven kit flip-flops retime their
-decisions on a clock delayed by about 3.4 ns, and the retimed code drives two NRZ
+on a res_high_po ladder decide on CLK's rising edge, seven flip-flops of our own (``dff``, a
+static master-slave pair with 5 fF on each storage node) retime their decisions on a clock
+delayed by about 3.5 ns, and the retimed code drives two NRZ
 current-steering DACs: the main DAC into the first integrator's virtual grounds and the ELD
 DAC into the summing node. The excess loop delay from CLK to the main DAC's current is 3 to
 7 ns over the corners.

@@ -368,3 +368,21 @@ Retime and solver settings
   cause was not found; with the data edge as a pulse source whose delay moves, it did not
   recur. The values were lost because every transient makes a new current plot, so the search
   now keeps them in the const plot.
+
+RC extremes
+-----------
+
+* **The sign-off corners miss the RC product's extremes.** Slow pairs resistors and capacitors
+  high with -40 C and fast pairs them low with 85 C, but res_high_po's resistance rises with
+  temperature. The rc deck (schematic) reads RC at 1.308 and 1.314 of design at ss, 1.62 V,
+  85 C with both high, and 0.738 and 0.735 at ff, 1.98 V, -40 C with both low, against 1.232 and
+  0.784 at slow and fast. The error model at those two points (``make crossings``, schematic
+  block decks, five samples and the run without mismatch) reads a worst peak SNDR of 59.16 and
+  61.07 dB, S of 1.10 and 1.01, and an MSA of 0.713 at the low extreme, 0.006 above 1/sqrt(2).
+  Not fixed: a coefficient search over a box of RC within 32 % keeps S at 1.25 only at a
+  guaranteed 55.00 dB against 62.25 dB today, so the choice between new coefficients and DWA is
+  left open, and the two points are a record, not rows.
+* **The crossings record first read the model's figures from the wrong file.** A command bench
+  writes its output to command.log, not run.log, so the first run of the RC extremes stopped
+  with "the model bench left no run". Fix: the reader takes command.log, and the record was
+  written again from the same runs with ``--report-only``.

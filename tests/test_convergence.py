@@ -46,7 +46,7 @@ def test_start_up_and_whole_run_read_from_the_log():
     assert read_usage(LOG) == (24.5, 140.5, 11411)
     point = Point("cheap", "tt", 0.0, cpu_s=140.5, startup_s=24.5)
     assert per_cycle(point) * clocked_cycles() == 116.0
-    assert clocked_cycles() == 5 + SETTLE + CYCLES + 2
+    assert clocked_cycles() == pytest.approx(5.5 + SETTLE + CYCLES + 2)
 
 
 def test_a_log_without_both_reports_fails():

@@ -64,41 +64,21 @@ the drawn array's configuration); the datasheet lists them. The stretch rows (pe
 
 ## Simulation cost
 
-A loop run is a numerical experiment. The kit's flip-flops hold less charge than ngspice's
-default chgtol of 1e-14 C, so with the default step control the solver stepped over the delayed
-clock's edges and stored codes that no comparator had decided. Every loop bench includes
-`benches/solver.spice` (gear, chgtol = 1e-16), the only setting that agreed (within 0.2 % of
-full scale, no decision error) with a reference of reltol 1e-4, chgtol 1e-17 and a 0.1 ns step limit in the convergence
-study (`make convergence`, doc/convergence.rst). The readout counts a cycle as a decision error
-where a retimed bit moves anywhere but just after the delayed clock's edge, or where the code
-differs from the level that the summing node selected; own rows hold that count at zero in
-every loop run. The price is about 5.4 CPU seconds a clocked cycle with eight runs in parallel:
-profile runs of the dc deck with a 20-cycle window (the 1.75 us start-up and 32 clocked
-cycles), at the three corners and three inputs, took 158 to 240 CPU seconds and 13,700 to
-16,100 time points each, and the start-up alone took 24 CPU seconds (1,933 time points). So the
-loop benches run no more cycles than their rows need:
+A loop run is a numerical experiment, and its solver settings are part of every loop bench
+(`benches/solver.spice`). They come from the convergence study (`make convergence`,
+doc/convergence.rst): candidates and a tight reference (gear, reltol 1e-4, chgtol 1e-17, 0.1 ns
+step) run the closed loop at tt and slow, inputs 0 and -0.5, over 20 cycles. The kit's
+flip-flops held about 1 fC on their internal nodes, under ngspice's default chgtol of 1e-14 C,
+so the solver stepped over the delayed clock's edge and stored codes that no comparator had
+decided, and only chgtol 1e-16 was clean. The retime is now our own flip-flop with 5 fF on each
+storage node. Every candidate of the study then agreed with the reference within 0.2 % of full
+scale with no decision error, but a 200-cycle dc run at tt at the default chgtol still showed
+3 to 4 decision errors (a retimed bit crossing in the same time step as the clock's edge), so
+the loop benches run gear at chgtol 1e-15. At tt, alone on a core, a clocked cycle costs
+5.4 to 5.6 CPU seconds at that setting, against 7.2 at 1e-16 and 3.6 to 3.9 at the default, and
+the start-up before the clock about 30 CPU seconds.
 
-| Bench | Runs | Clocked cycles a run | Minutes a run in CI |
-|---|---|---|---|
-| dc | 9 (three inputs at three corners) | 207 | 45 to 52 |
-| offset | 30 mismatch samples at tt | 21 | 7 to 9 |
-| tone (and its model) | 1 at tt | 135 | 38 |
-| power | 3 | 25 | 7 to 9 |
-| model | 3 corners, and 5 mismatch samples at each | none: block decks, then 8192-cycle model runs | 4 to 6 |
-
-Minutes are wall time of each run in the CI run of 85f725f, with 12 simulations at a time on
-this 8-core machine while other simulations of about 40 CPU minutes ran beside it. signoff
-starts the benches in the order of the rows that name them, and the model's rows come first, so
-the dc runs started 30 minutes in and the whole `.ci/run` took 5,189 s (86 minutes; the spec
-check 4,908 s, the faults 160 s). That is over CI's limit of 60 minutes. `make signoff` now
-runs 20 simulations at a time, so that the dc runs start behind the model and offset runs
-instead of after them; a loop run holds about 0.6 GB, so twenty stay within the machine's
-memory. The earlier circuit, before the model and the logic, took 46 to 48 minutes on an
-otherwise idle machine. The run of e0b27f3, with nothing else on the machine and the unit tests
-beside the sign-off under a parallel make, started its dc runs 22 minutes in and took 4,100 s
-(68 minutes), also over the limit. In it the flow failed, because the parallel make's flags
-reached the stock flow's own make; the flow script now clears them, and the unit tests run
-before the sign-off again.
+COST_TABLE
 
 ## How it was designed
 
@@ -128,25 +108,50 @@ state, C1 = 1.657 pF, C2 = 0.555 pF, R_g = 1.97 MOhm, and a passive summing node
 at alpha = 0.2 V per unit with ELD units of 2/3 I_u. Every schematic cites these values.
 
 The circuit is two active-RC integrators on Miller two-stage op-amps with resistive CMFB, a
-resistor-network summing node, a 3-bit flash of preamplified StrongARM comparators on a res_high_po
-ladder fed by lvt mirrors, seven kit flip-flops on a clock delayed by an RC stage, and two NRZ
-current-steering DACs of seven thermometer units with PMOS common-mode return sources. The main
-DAC units are two L = 12 um devices in series for a 0.11 % unit sigma, drawn as a
-common-centroid array with a ring of dummies (`layout/dac_array.tcl`, doc/dac_array.png) and
-simulated from its extracted layout in every loop run. A fast-charge cell (`dac_boost`) brings
-the DAC's bias nodes up while RST is high, so the modulator is ready 2 us after power-up.
+resistor-network summing node, a 3-bit flash of comparators on a res_high_po ladder of equal
+steps fed by lvt mirrors, seven flip-flops of our own on a clock delayed by an RC stage, and two
+NRZ current-steering DACs of seven thermometer units with PMOS common-mode return sources. Each
+comparator is a static preamplifier (about 23 uA a pair into 20 kOhm loads) in front of a
+StrongARM, so no clocked gate sits on the summing node or on a ladder tap. The flip-flop
+(`xschem/dff.sch`) is a static master-slave pair of clocked-inverter latches with a 5 fF MIM
+capacitor on each storage node, which lets the solver run at a looser charge tolerance than the
+kit's flip-flops allowed. The main DAC units are two L = 12 um devices in series for a 0.11 %
+unit sigma, drawn as a common-centroid array with a ring of dummies (`layout/dac_array.tcl`,
+doc/dac_array.png) and simulated from its extracted layout in every loop run. A fast-charge
+cell (`dac_boost`) brings the DAC's bias nodes up while RST is high, so the modulator is ready
+2 us after power-up.
 
 The error model (`ctdsm/model.py`) judges what a transistor run of CI's length can't: the
 peak SNDR over the declared box with 8192-cycle tones, and the S-figure at the measured GBW. At
 each corner and mismatch sample it first runs its own short decks (R and C, op-amp GBW, loop
-crossover and DC gain, excess loop delay, the seven DAC unit currents, the seven quantizer
-thresholds, and the first integrator's in-band noise from .noise), then the loop with every
-one of those errors. The tone bench runs the transistor loop and the model on the same -6 dBFS
-tone from the same instant, and compares their quantizer-input rms. Building the model found
-that the comparators read the outer ladder taps 10 to 20 % wide, which cost the peak SNDR 3 to
-6 dB. The cause was the StrongARMs' kickback into the summing node's common mode, so each
-comparator now has a static preamplifier in front of its StrongARM and the ladder has equal
-steps (doc/failures.rst).
+crossover, DC gain and output range, excess loop delay, the seven DAC unit currents, the seven
+quantizer thresholds, the first integrator's in-band noise from .noise, and the summing node's
+gain from the input and both integrators with each ELD unit's step), then the loop with every
+one of those errors. The node's a1, a2, b and d, its volts a unit and the ELD units' mismatch
+all come from the summing-node deck. The tone bench runs the transistor loop and the model on
+the same -6 dBFS tone from the same instant and compares their quantizer-input rms. It also
+replays the transistors' own codes and input through the model's loop filter, started from the
+transistors' state, and compares the two y cycle by cycle (`replay_error_db`).
+
+Building the model found two faults of the circuit and one of the readout. The comparators read
+the outer ladder taps 10 to 20 % wide, because the StrongARMs' input gates drew the summing
+node's common mode down during each decision; the preamplifiers cut that path. The retime's
+kit flip-flops held about 1 fC, which forced a solver setting that doubled the cost of a loop
+cycle. And the tone comparison read the node inside the comparators' kickback, 0.12 ns into
+CLKB's edge, which made the model look 1.13 dB off; the node is now read 0.5 ns ahead of the
+edge (doc/failures.rst).
+
+The sign-off corners pair res_high_po high with -40 C and low with 85 C, but its resistance
+rises with temperature, so the RC product's extremes lie elsewhere: +31 % at ss, 1.62 V, 85 C
+with resistors and capacitors high, and -26 % at ff, 1.98 V, -40 C with them low, against +23 %
+and -22 % at slow and fast (rc deck, schematic). `make crossings` runs the error model at both
+(doc/crossings.rst, section RC extremes). The worst peak SNDR of the run without mismatch and
+five samples is 59.16 dB at the high extreme and 61.07 dB at the low one, S is 1.10 and 1.01,
+and the MSA at the low extreme is 0.713, just over 1/sqrt(2). Each integrator's swing at that
+MSA is at most 52 % of its op-amp's output range at its load (the second integrator at the low
+extreme, 0.75 V against 1.44 V). A coefficient search over a box of RC within
+32 % finds c1 = 0.682, c2 = 0.799, g = 0.0204 and d = 0.411 with S = 1.251 and a guaranteed
+55.00 dB, 7.25 dB under today's set, and is recorded but not adopted. These are model figures.
 
 A small logic block (`rtl/dsm_digital.sv`) counts the ones of T into CODE[2:0] and flags an
 end code held for three cycles or more (OVL). Its testbench plays code records of the loop
@@ -158,7 +163,7 @@ resonator's share (g times the mean of x2, which can hold an offset while the co
 two-level pattern) and for the quantizer-side offset, which reaches the output through NTF(1).
 The unit tests check the estimate on the model loop with known offsets at the first integrator
 and at the quantizer. `make offset-check` does the same on the transistor loop, with sources
-planted in copies of the top cell, and writes doc/offset_check.rst; it has not been run yet.
+planted in copies of the top cell, and writes doc/offset_check.rst.
 
 ## Commands
 
@@ -182,8 +187,8 @@ Other targets, none of which CI runs:
 | `make coefficients` | Repeats the coefficient search (a few minutes) |
 | `make sizes` | Prints the circuit values derived from the coefficient file |
 | `make convergence` | The solver-setting study of the loop benches, doc/convergence.rst (about an hour on 8 cores) |
-| `make crossings` | Each block's shortest benches at the crossings of the ranges, doc/crossings.rst |
-| `make offset-check` | Known offsets planted in the transistor loop and read back, doc/offset_check.rst (not run yet) |
+| `make crossings` | Each block's shortest benches at the crossings of the ranges, the error model at the two RC extremes, and a coefficient search over the box that holds them, doc/crossings.rst |
+| `make offset-check` | Known offsets planted in the transistor loop and read back, doc/offset_check.rst |
 | `make layout`, `make picture` | The main DAC array's GDS in build/layout, and doc/dac_array.png |
 | `make model`, `make curves` | The error model at tt with its block decks, then doc/sndr_tt.png and doc/ntf_box.png from that run |
 | `make logic`, `make flow` | The output logic's testbench and reset test in Icarus; the logic through the stock OpenROAD flow |
