@@ -11,7 +11,7 @@ Parameters
 ----------
 
 Unless a row says otherwise, a figure is from the run of ``signoff run signoff/dsm.toml`` that
-``make test`` makes (the CI run of a clean clone of commit 85f725f), on the schematic of every
+``make test`` makes (the CI run of a clean clone of commit 70b2cde), on the schematic of every
 block except the main DAC's unit array, which is the extracted layout (capacitance only). The
 corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast
 (ff, 1.98 V, 85 C, resistors and capacitors low).
@@ -28,9 +28,9 @@ same corner and sample; every other row is from transistors.
      - fast
      - Bench
    * - Peak SNDR in 625 kHz, worst of the box's corners and the measured point (dB, limit 57), model
-     - 59.9 (63.8)
-     - 58.7 (63.5)
-     - 58.9 (63.2)
+     - 61.31 (64.16)
+     - 60.56 (62.89)
+     - 61.45 (63.31)
      - model, worst of five samples (no mismatch)
    * - S-figure over the declared box at the measured GBW and delay (limit 1), model
      - 1.131
@@ -38,13 +38,18 @@ same corner and sample; every other row is from transistors.
      - 1.026
      - model
    * - Model against transistors, quantizer-input rms of the -6 dBFS tone (dB, limit ±1.5)
-     - -1.13 (model -8.80, transistors -7.68)
+     - +0.10 (model -8.74, transistors -8.85)
+     -
+     -
+     - tone
+   * - Replay of the transistors' codes and input through the model's loop filter, rms of the y difference against rms of y - u (dB, own limit -10)
+     - -13.71
      -
      -
      - tone
    * - DC code error at -0.5, 0, +0.5 of full scale (%, limit ±1)
-     - 0.43, 0.00, -0.43
-     - 0.43, 0.00, -0.29
+     - 0.57, 0.00, -0.57
+     - 0.43, 0.00, -0.57
      - 0.57, 0.00, -0.57
      - dc, 200 cycles
    * - Decision errors in the dc runs (limit 0)
@@ -58,29 +63,29 @@ same corner and sample; every other row is from transistors.
      - 
      - tone, 128 cycles
    * - Quantizer-input rms of that tone (dB of full scale)
-     - -7.68
+     - -8.85
      - 
      - 
      - tone
    * - Input offset, 30 samples, mean ± 3 sigma (mV, limit ±5)
-     - -0.29 ± 4.41
+     - -0.14 ± 3.59
      - 
      - 
      - offset
    * - Power (mW, limit 5 at tt)
-     - 1.70
-     - 1.15
-     - 2.47
+     - 2.24
+     - 1.44
+     - 3.24
      - power
    * - VCM against VDD/2 in the running loop (mV)
-     - -2.4
+     - -2.3
      - 0.6
-     - -5.5
+     - -5.4
      - power
    * - Summing node common mode against VCM (mV)
-     - -0.46
-     - 0.34
-     - -1.31
+     - -0.44
+     - 0.35
+     - -1.29
      - power
    * - Ready after power-up (us, limit 2)
      - 1.13
@@ -118,23 +123,28 @@ same corner and sample; every other row is from transistors.
      - 616 / 615
      - headroom
    * - Ladder cascode margin (mV) / string centre against VCM (mV)
-     - 600 / -0.13
-     - 345 / -0.22
-     - 744 / -0.03
+     - 600 / -0.14
+     - 345 / -0.24
+     - 744 / -0.02
      - headroom
    * - Excess loop delay, CLK to DAC current at 50 % (ns)
-     - 4.09
-     - 6.86
-     - 2.98
+     - 4.21
+     - 7.10
+     - 3.11
      - eld
    * - Summing node time constant (ns)
-     - 0.86
-     - 0.96
-     - 0.75
+     - 0.68
+     - 0.76
+     - 0.59
      - node_tau
+   * - Worst threshold error, no mismatch, real summer and ELD DAC on the node (mV, own limit ±5.7)
+     - +0.19
+     - +1.25
+     - +1.09
+     - threshold_error
    * - Lowest unit drain during a DAC update (mV, limit 300)
-     - 409
-     - 389
+     - 407
+     - 388
      - 415
      - dac_step
    * - Main DAC unit sigma, 30 samples, extracted array (%)
@@ -143,7 +153,7 @@ same corner and sample; every other row is from transistors.
      - 0.114
      - dac_match
    * - Comparator offset sigma at the summing node, 30 samples (mV)
-     - 3.69
+     - 4.03
      - 
      - 
      - cmp_offset
@@ -173,23 +183,23 @@ same corner and sample; every other row is from transistors.
      -
      - flow
 
-The peak SNDR row holds in every one of the fifteen mismatch samples; the worst, slow sample 4,
-reads 58.7 dB. The stretch rows (60 dB and an S of 1.2) are printed and missed: five of the
-fifteen samples read 58.7 to 59.9 dB, and S is 1.03 at fast.
+The peak SNDR row holds in every one of the fifteen mismatch samples, and the worst, slow sample
+5, reads 60.56 dB, so the stretch row of 60 dB is met too. The stretch S of 1.2 is missed at
+every corner (1.03 at fast).
 
 Curves
 ------
 
 SNDR against input amplitude in the model with the typical corner's block parameters, at the
-measured point and at the worst corner of the declared box (``make curves``, from the model run
-at tt without mismatch). The transistor tone runs 128 cycles, too few for an in-band SNDR, so
+measured point and at the worst corner of the declared box (``python3 -m ctdsm.curves``, as
+``make curves`` runs it, on the model run at tt without mismatch of the CI run of 70b2cde). The transistor tone runs 128 cycles, too few for an in-band SNDR, so
 it appears in the table above by its quantizer-input rms against the model's instead of as a
 point here.
 
 .. image:: sndr_tt.png
 
 Output code and spectrum of the transistor loop at tt with a -6 dBFS tone (``make run``; the
-picture is from the tone run of the CI run of commit e0b27f3):
+picture is from the tone run of the CI run of commit 70b2cde):
 
 .. image:: tone_tt.png
 
@@ -511,15 +521,14 @@ summer and the ELD DAC on the node, driven from the input and the two integrator
      -
      -
 
-The ELD deck reads 4.05, 6.85 and 2.97 ns at tt, slow and fast, and the ladder settling deck
-reads the top threshold 0.16 mV from its own taps at tt. The model bench at tt (``signoff sim``
-at 59b95b0, block decks on the schematic) reads a peak SNDR of 63.5 dB without mismatch and
-61.1 to 63.1 dB over its five mismatch samples. It was not run at slow or fast.
+The ELD deck reads 4.21, 7.10 and 3.11 ns at tt, slow and fast in the CI run of 70b2cde, with
+the retime flip-flops of our own, and the ladder settling deck reads the top threshold 0.16 mV
+from its own taps at tt (``signoff sim`` at 59b95b0).
 
 The preamplifier's delay adds to the loop's excess delay, and the ELD deck does not see it,
 because it measures from the CLK pin to the DAC's current. At slow the two together are about
-7.35 ns against the box's 7.5 ns. The transistor loop benches (dc, tone, offset) were not rerun
-with the preamplifier.
+7.6 ns against the box's 7.5 ns. The transistor loop benches of the CI run (dc, tone, offset and
+power at their corners) ran with the preamplifiers and show no decision error.
 
 Main DAC unit array
 -------------------
@@ -557,8 +566,12 @@ Open items
 ----------
 
 Every row of the specification meets its limit at the corners and samples it names, and
-signoff/pending is empty. The crossings of the ranges (doc/crossings.rst) met every row
-before the quantizer was changed for the peak SNDR, apart from the first op-amp's phase margin
-at ff, 85 C and 1.62 V (58.4 degrees), which the specification states at the slow corner only;
-``make crossings`` has not been run since. ``make offset-check`` has not been run. The model's
-``|NTF(1)|`` reads 0.0202 at slow against the coefficient search's bound of 0.02 (see above).
+signoff/pending is empty. The crossings of the ranges (doc/crossings.rst, run on the circuit of
+this release) meet every row apart from the first op-amp's phase margin at ff, 85 C and 1.62 V
+(58.4 degrees), which the specification states at the slow corner only. At the RC extremes,
+which no sign-off corner reaches, the model's worst peak SNDR is 59.16 and 61.07 dB and its S
+1.10 and 1.01. The preamplifiers' delay is not in the excess loop delay row, and it puts the
+loop's delay at slow just over the S-figure box. The replay row's bar of -10 dB does not catch a
+10 % error of c1 or d, and those two unit tests stay as listed misses. CI takes 84 minutes, over
+its 60-minute aim.
+The model's ``|NTF(1)|`` reads 0.0201 at slow against the coefficient search's bound of 0.02.

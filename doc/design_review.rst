@@ -201,8 +201,11 @@ made at tt. Five more cases (M1 to M5) were found.
        cycle at tt. CI took 116 minutes on a clean clone.
      - serious
      - A retime flip-flop of our own (``dff``) whose storage nodes carry 5 fF of MIM capacitance,
-       and the solver settings chosen again by the convergence study.
-     - ``make convergence`` (doc/convergence.rst), the ``dff`` bench, and CI's recorded time.
+       and the solver settings chosen again by the convergence study: chgtol 1e-15 at 5.6 CPU
+       seconds a cycle. The default chgtol agreed over the study's window but not over 200 dc
+       cycles, so the halving is not reached, and CI took 84 minutes.
+     - ``make convergence`` (doc/convergence.rst), the ``dff`` bench, the decision rows of every
+       loop run, and CI's recorded time (README).
    * - M4
      - model_agreement compares the rms of y over 128 cycles, which is mostly the input tone. A
        c1 of 0.7 times its value moves it by 0.4 dB, and the tone's start phase alone by 0.5 dB,

@@ -386,3 +386,21 @@ RC extremes
   writes its output to command.log, not run.log, so the first run of the RC extremes stopped
   with "the model bench left no run". Fix: the reader takes command.log, and the record was
   written again from the same runs with ``--report-only``.
+
+Cost of CI
+----------
+
+* **CI takes 84 minutes, over its 60-minute aim.** The CI run of 70b2cde on a clean clone took
+  5,064 s and 579 CPU minutes, against 6,934 s and about 700 CPU minutes in the clean-clone CI
+  run of fadef64, before the retime and the job count changed. The loop benches (dc, tone, offset, power) take 364 of the 552 minutes
+  that the modulator's runs add up to, at chgtol 1e-15. Tried: one simulation a core in place of
+  twenty, and the locked rows with the dc runs first (the first eight dc runs end at 22 to 25
+  minutes, and the ninth and the tone start only then). Not fixed: the clock path's charge,
+  which keeps the loop benches off the default chgtol (see Retime and solver settings).
+* **The preamplifiers' delay is outside the excess loop delay row.** The ELD deck measures from
+  the CLK pin to the main DAC's current, 7.10 ns at slow in the CI run of 70b2cde, and the
+  preamplifiers delay the node by another 0.50 ns (AC run at slow, group delay at 10 MHz) before
+  the StrongARMs sample it, so the loop's delay is about 7.6 ns against the S-figure box's 7.5.
+  The model takes the deck's figure, so its S at slow (1.10) leaves this out. Not fixed: the
+  clock delay cell could move earlier by the preamplifier's delay, since the retime's setup
+  margin is 4.4 ns at slow and 1.9 ns at fast, but that change and its runs were not made.

@@ -24,39 +24,47 @@ Figures marked model come from the error model, with block parameters that its o
 simulated at the same corner and mismatch sample; all others are from transistors: the
 schematic of every block, with the main DAC's unit array as its extracted layout (capacitance
 only). They come from the `signoff run` of each configuration that `make test` makes, here the
-CI run (`.ci/run`) of a clean clone of commit 85f725f on 2026-12-21, at tt (1.8 V, 27 C), slow
+CI run (`.ci/run`) of a clean clone of commit 70b2cde on 2026-12-21, at tt (1.8 V, 27 C), slow
 (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low). Only
 `SIGNOFF PASS` is signed off, and that run ended in `SIGNOFF PASS` for both configurations with
 `signoff/pending` empty.
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
-| Peak SNDR, worst of five samples (no mismatch), model | >= 57 dB | 59.9 (63.8) | 58.7 (63.5) | 58.9 (63.2) | met |
+| Peak SNDR, worst of five samples (no mismatch), model | >= 57 dB | 61.31 (64.16) | 60.56 (62.89) | 61.45 (63.31) | met |
 | S-figure at the measured GBW and delay, model | >= 1 | 1.131 | 1.102 | 1.026 | met |
-| Model against transistors, quantizer-input rms of the -6 dBFS tone | ±1.5 dB | -1.13 | | | met |
-| DC code error at -0.5, 0, +0.5 of full scale | ±1 % FS | 0.43, 0.00, -0.43 | 0.43, 0.00, -0.29 | 0.57, 0.00, -0.57 | met |
+| Model against transistors, quantizer-input rms of the -6 dBFS tone | ±1.5 dB | +0.10 | | | met |
+| Replay of the transistors' codes, model against transistors (own row) | <= -10 dB | -13.71 | | | met |
+| DC code error at -0.5, 0, +0.5 of full scale | ±1 % FS | 0.57, 0.00, -0.57 | 0.43, 0.00, -0.57 | 0.57, 0.00, -0.57 | met |
 | Decision errors in the dc runs | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | Longest end-code run, -6 dBFS tone | <= 2 cycles | 0 (no decision error) | | | met |
-| Input offset, 30 samples, mean ± 3 sigma | ±5 mV | -0.29 ± 4.41 mV (no decision error) | | | met |
-| Power | <= 5 mW | 1.70 mW | 1.15 mW | 2.47 mW | met |
-| First op-amp GBW / PM at its load | >= 60 MHz / 60 deg | 105.6 / 65.1 | 86.6 / 71.3 | 129.0 / 58.1 | met at slow |
+| Input offset, 30 samples, mean ± 3 sigma | ±5 mV | -0.14 ± 3.59 mV (no decision error) | | | met |
+| Power | <= 5 mW | 2.24 mW | 1.44 mW | 3.24 mW | met |
+| First op-amp GBW / PM at its load | >= 60 MHz / 60 deg | | 86.6 / 71.3 | | met at slow |
 | DAC unit sigma, 30 samples, extracted array | <= 0.25 % | 0.130 % | 0.157 % | 0.114 % | met |
 | Output logic: testbench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met |
 | Output logic, routed: setup / hold slack (ns) and violations | >= 0, 0 | slow Liberty 35.37 / 0.89, fast Liberty 39.34 / 0.28, 0 violations | | | met |
+| Worst threshold error, no mismatch (own row) | ±5.7 mV | +0.19 | +1.25 | +1.09 | met |
 | Ready after power-up (own row) | <= 2 us | 1.13 | 1.65 | 0.95 | met |
-| Excess loop delay (own row) | 2.5 to 7.5 ns | 4.09 | 6.86 | 2.98 | met |
-| Summing node time constant (own row) | <= 1 ns | 0.86 | 0.96 | 0.75 | met |
-| VCM against VDD/2 in the running loop (own row) | ±10 mV | -2.4 | 0.6 | -5.5 | met |
-| Ladder cascode margin / centre (own rows) | >= 100 mV / ±3 mV | 600 / -0.13 | 345 / -0.22 | 744 / -0.03 | met |
-| Comparator offset sigma at the node, 30 samples (own row) | <= 5.71 mV | 3.69 mV | | | met |
+| Excess loop delay (own row) | 2.5 to 7.5 ns | 4.21 | 7.10 | 3.11 | met |
+| Summing node time constant (own row) | <= 1 ns | 0.68 | 0.76 | 0.59 | met |
+| VCM against VDD/2 in the running loop (own row) | ±10 mV | -2.3 | 0.6 | -5.4 | met |
+| Ladder cascode margin / centre (own rows) | >= 100 mV / ±3 mV | 600 / -0.14 | 345 / -0.24 | 744 / -0.02 | met |
+| Comparator offset sigma at the node, 30 samples (own row) | <= 5.71 mV | 4.03 mV | | | met |
 | First op-amp offset sigma, 30 samples (own row) | <= 0.8 mV | 0.77 mV | | | met |
 
 Every other row of `signoff/dsm.toml` (stability of each loop, start-up, tail margins, node
 common mode, the DAC unit drain during updates) is met at all three corners, and each of the
 four planted faults is caught (`int2_sink_undersized` by a tail margin, `delay_cap_oversized`
 by the S-figure, `code_by_priority_encoder` by the logic testbench, and `sref_line_on_unit7` in
-the drawn array's configuration); the datasheet lists them. The stretch rows (peak SNDR of
-60 dB, S of 1.2) are printed and missed.
+the drawn array's configuration); the datasheet lists them. Of the stretch rows, the peak SNDR
+of 60 dB is met in all fifteen samples and the S of 1.2 is missed at every corner.
+
+The excess loop delay row measures from the CLK pin to the main DAC's current. The
+comparators' preamplifiers add about 0.41 ns (tt) to 0.50 ns (slow) of group delay ahead of the
+sampling instant, which that row does not see, so the loop's own delay at slow is near 7.6 ns,
+just outside the S-figure box's 7.5 ns. The model takes the row's figure, and this is an open
+point of the design (doc/failures.rst).
 
 ![SNDR against amplitude, model at tt](doc/sndr_tt.png)
 
@@ -67,7 +75,8 @@ the drawn array's configuration); the datasheet lists them. The stretch rows (pe
 A loop run is a numerical experiment, and its solver settings are part of every loop bench
 (`benches/solver.spice`). They come from the convergence study (`make convergence`,
 doc/convergence.rst): candidates and a tight reference (gear, reltol 1e-4, chgtol 1e-17, 0.1 ns
-step) run the closed loop at tt and slow, inputs 0 and -0.5, over 20 cycles. The kit's
+step) run the closed loop at tt and slow, inputs 0 and -0.5, over 20 cycles, on the circuit
+before the comparators gained their preamplifiers. The kit's
 flip-flops held about 1 fC on their internal nodes, under ngspice's default chgtol of 1e-14 C,
 so the solver stepped over the delayed clock's edge and stored codes that no comparator had
 decided, and only chgtol 1e-16 was clean. The retime is now our own flip-flop with 5 fF on each
@@ -78,7 +87,32 @@ the loop benches run gear at chgtol 1e-15. At tt, alone on a core, a clocked cyc
 5.4 to 5.6 CPU seconds at that setting, against 7.2 at 1e-16 and 3.6 to 3.9 at the default, and
 the start-up before the clock about 30 CPU seconds.
 
-COST_TABLE
+The CI run of 70b2cde on a clean clone, with nothing else on this 8-core machine, took
+5,064 s of wall time (84 minutes) and 579 CPU minutes (`/usr/bin/time` on `.ci/run`): 5 minutes
+of unit tests, 70 minutes for the modulator's rows, 8.5 minutes for its planted faults and under
+a minute for the drawn array. That is under the landing's two hours, but over the 60 minutes
+that CI should take. `make signoff` runs one simulation a core. The table gives each bench's
+share of the modulator's rows, in minutes of wall time summed over its runs (each run had a core
+of its own, so this is close to its CPU time), read from the run folders of that CI run:
+
+| Bench | Runs | Clocked cycles a run | Minutes in all | Started, finished (minutes into the sign-off) |
+|---|---|---|---|---|
+| dc | 9 (three inputs at three corners) | 212.5 | 214 | 0, 45 |
+| tone (transistors, block decks and model) | 1 at tt | 140.5 | 21 | 23, 44 |
+| model (block decks, then 8192-cycle model runs) | 3 corners, and 5 mismatch samples at each | none | 118 | 23, 47 |
+| offset | 30 mismatch samples at tt | 26.5 | 114 | 43, 60 |
+| power | 3 | 30.5 | 15 | 58, 68 |
+| eld (0.1 ns step limit) | 3 | | 18 | 63, 70 |
+| threshold_error | 3 | | 14 | 61, 67 |
+| dac_step | 3 | | 12 | 66, 70 |
+| cmp_offset | 30 mismatch samples at tt | | 12 | 60, 62 |
+| every other bench | | | 14 | |
+
+The loop benches (dc, tone, offset, power) take 364 of the 552 minutes, so the next halving must
+come from them. The study's runs at the default chgtol cost 3.0 to 3.9 CPU seconds a clocked
+cycle, and their decision errors came from the clock path, whose kit cells and flip-flop clock
+nodes still hold only a few femtocoulombs (doc/failures.rst). The eight dc runs that start first
+end at 22 to 25 minutes, so the ninth and the tone wait for them; the order is the locked rows'.
 
 ## How it was designed
 
