@@ -148,8 +148,9 @@ covers it now.
        NTF(1).
      - ``tests/test_readout.py``: model runs with known offsets at the first integrator
        (0.8, 2 and -4 mV, read within 0.25 mV) and at the quantizer (±28.6 mV, read as NTF(1)
-       of it within 0.15 mV). ``make offset-check`` plants the same in the transistor loop; it
-       has not been run yet.
+       of it within 0.15 mV). ``make offset-check`` plants the same in the transistor loop
+       (doc/offset_check.rst): 2 mV at the first integrator reads 1.88 mV against 1.95 mV at
+       the output, but 10 mV at the quantizer reads 1.61 mV against 0.99 mV.
    * - C3
      - Drivers whose gates cross low turn both NMOS switches of a unit off at every update, and
        the unit's drain then collapses.

@@ -404,3 +404,12 @@ Cost of CI
   The model takes the deck's figure, so its S at slow (1.10) leaves this out. Not fixed: the
   clock delay cell could move earlier by the preamplifier's delay, since the retime's setup
   margin is 4.4 ns at slow and 1.9 ns at fast, but that change and its runs were not made.
+* **The offset readout overstates a quantizer-side offset in the transistor loop.** In
+  ``make offset-check`` (doc/offset_check.rst, schematic at tt without mismatch, circuit of
+  17c4b52) 10 mV planted in series with the quantizer's positive input reads 1.61 mV at the
+  input against the 0.99 mV that NTF(1) gives, and its quantizer-side part reads 88 mV against
+  50 mV. 2 mV at the first integrator reads 1.88 mV against 1.95 mV, and the case with nothing
+  planted reads -0.16 mV. Not fixed, cause not found. One suspect is the node's reading at
+  CLKB's crossing, inside the comparators' kickback, which the tone comparison no longer uses.
+  The offset row's samples at tt spread by 1.2 mV (sigma), so the 0.6 mV error is within its
+  margin, but the estimate is not proven for quantizer-side offsets.
