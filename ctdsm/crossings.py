@@ -21,9 +21,7 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
-from . import design, study
+from . import blocks, coefficients, design, sizing, study
 from .figures import figures as loop_figures
 
 OUT = study.ROOT / "build" / "crossings"
@@ -45,7 +43,6 @@ EXTREMES = {
 SIGNOFF_CORNERS = ("tt", "slow", "fast")
 MODEL_FIGURES = ("peak_sndr_db", "s_figure", "msa_measured", "swing_int1_v", "swing_int2_v",
                  "output_range_int1_v", "output_range_int2_v", "rc_ratio_int1", "rc_ratio_int2", "eld_ns")
-NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
 def read_rows(out):
@@ -70,8 +67,11 @@ def read_figures(log):
 
 
 def run_figures(log):
-    """{name: value} of the 'name = number' lines of one run's log."""
-    return {name: float(value) for name, value in NUMBER.findall(Path(log).read_text())}
+    """{name: value} of the 'name = number' lines of one run's log; an error line fails it."""
+    try:
+        return blocks.parse(Path(log).read_text(), str(log))
+    except blocks.BlockError as error:
+        raise SystemExit(str(error)) from None
 
 
 def model_runs(out, corner):
@@ -99,14 +99,12 @@ def rc_spread(ratios):
 
 def rc_ratios(out, corners):
     """Each integrator's RC over its design value from the rc deck at each corner, {corner: (int1, int2)}."""
-    from . import blocks, coefficients, sizing
-
-    sizes = sizing.size(coefficients.read(study.ROOT / "design" / "coefficients.toml"))
+    design_rc = blocks.design_rc(sizing.size(coefficients.read(study.ROOT / "design" / "coefficients.toml")))
     found = {}
     for corner in corners:
         figures = run_figures(Path(out) / "spec" / "rc" / corner / "run.log")
         r1, c1, r2, c2 = blocks.require(figures, "rc", "r1_kohm", "c1_pf", "r2_kohm", "c2_pf")
-        found[corner] = (r1 * c1 * 1e-9 / (sizes.r1_ohm * sizes.c1_f), r2 * c2 * 1e-9 / (sizes.r2_ohm * sizes.c2_f))
+        found[corner] = (r1 * c1 * 1e-9 / design_rc[0], r2 * c2 * 1e-9 / design_rc[1])
     return found
 
 
