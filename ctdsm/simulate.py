@@ -102,14 +102,26 @@ def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=N
     return v, y, x, ones
 
 
-def state_of(loop, outputs):
-    """The loop's state vector with each integrator's output given; behind a parasitic pole the
-    ideal integrator's output is taken equal to it."""
+def state_of(loop, outputs, slopes=None):
+    """The loop's state vector with each integrator's output given, and its rate of change per
+    sampling period when the loop has parasitic poles.
+
+    Behind a pole of time tp the output x follows the ideal integrator's w by x' = (w - x)/tp, so
+    w = x + tp x'. A loaded integrator is rarely at rest at a sampling instant, and taking w equal
+    to x there leaves an error of tp x' in w that the open loop carries for good."""
     a, _, _, _ = state_space(loop)
     outputs = np.asarray(outputs, dtype=float)
     if outputs.shape != (loop.order,) or not np.all(np.isfinite(outputs)):
         raise ValueError(f"the loop takes {loop.order} finite integrator outputs")
-    return outputs.copy() if a.shape[0] == loop.order else np.repeat(outputs, 2)
+    if a.shape[0] == loop.order:
+        return outputs.copy()
+    if slopes is None:
+        raise ValueError("behind a parasitic pole the state needs each output's slope")
+    slopes = np.asarray(slopes, dtype=float)
+    if slopes.shape != (loop.order,) or not np.all(np.isfinite(slopes)):
+        raise ValueError(f"the loop takes {loop.order} finite output slopes")
+    poles = np.broadcast_to(np.asarray(loop.tp, dtype=float), (loop.order,))
+    return np.column_stack([outputs + poles * slopes, outputs]).ravel()
 
 
 def replay(loop, ones, u, start, previous, weights=None, eld_weights=None):

@@ -22,6 +22,7 @@ TONE_DECK = "benches/tone.sp"
 TONE_FS = 0.5                 # as in the tone deck
 TONE_HZ = 390.625e3
 POINTS = 50                   # input points a cycle in the replay, one per ns
+SLOPE_SPAN_S = 0.5e-9
 
 
 def model_window(nominal, circuit, clock, release, first, cycles, period):
@@ -60,6 +61,19 @@ def integrator_outputs(record, moment, sizes):
                      np.interp(moment, time, x2p - x2n) / sizes.output_scale[1]])
 
 
+def integrator_slopes(record, moment, sizes, period):
+    """Rate of change of x1 and x2 at moment, in units of their output scales per period.
+
+    The central difference spans SLOPE_SPAN_S each side. Both outputs run straight there, because
+    the DACs switch some 4 ns after the edge and the comparators' kickback stays on the node."""
+    time = readout.require(record, "time")[0]
+    if moment - SLOPE_SPAN_S < time[0] or moment + SLOPE_SPAN_S > time[-1]:
+        raise readout.ReadoutError(f"the run does not cover {moment:g} s +- {SLOPE_SPAN_S:g} s")
+    before = integrator_outputs(record, moment - SLOPE_SPAN_S, sizes)
+    after = integrator_outputs(record, moment + SLOPE_SPAN_S, sizes)
+    return (after - before) * period / (2.0 * SLOPE_SPAN_S)
+
+
 def replay_error_db(y_model, y_transistors, u):
     """rms of the model's y less the transistors', against the rms of the transistors' y - u."""
     y_model, y_transistors, u = (np.asarray(values, dtype=float) for values in (y_model, y_transistors, u))
@@ -81,7 +95,9 @@ def replay_window(record, settle, cycles, threshold, loop, circuit, sizes):
     span = readout.window(record, readout.release(record, threshold), settle + cycles, threshold)
     edges, ones, previous = span.edges[settle:], span.ones[settle:], int(span.ones[settle - 1])
     u = input_points(record, edges)
-    start = state_of(loop, integrator_outputs(record, edges[0], sizes))
+    period = float(np.mean(np.diff(edges)))
+    start = state_of(loop, integrator_outputs(record, edges[0], sizes),
+                     integrator_slopes(record, edges[0], sizes, period))
     y_model = replay(loop, ones, u, start, previous, weights=circuit.dac_units, eld_weights=circuit.eld_units)
     y_transistors = readout.node_before(record, edges[:-1], circuit.node_scale_v)
     return y_model, y_transistors, u[:, 0]

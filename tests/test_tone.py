@@ -85,10 +85,46 @@ def test_replay_refuses_garbled_codes_and_state():
         replay(LOOP, ones[1:], np.where(u > 0.49, np.inf, u), start, ones[0])
 
 
-def test_state_of_fills_both_halves_of_a_pole():
-    assert state_of(LOOP, [0.3, -0.2]) == pytest.approx([0.3, 0.3, -0.2, -0.2])
+def test_state_of_puts_the_ideal_integrator_ahead_of_its_pole():
+    # w = x + tp x': 0.3 + 0.1 x 0.5 and -0.2 + 0.2 x (-0.25)
+    loop = replace(LOOP, tp=(0.1, 0.2))
+    assert state_of(loop, [0.3, -0.2], [0.5, -0.25]) == pytest.approx([0.35, 0.3, -0.25, -0.2])
+    assert state_of(replace(LOOP, tp=0.0), [0.3, -0.2]) == pytest.approx([0.3, -0.2])
     with pytest.raises(ValueError):
         state_of(LOOP, [0.3])
+    with pytest.raises(ValueError):
+        state_of(LOOP, [0.3, -0.2])
+    with pytest.raises(ValueError):
+        state_of(LOOP, [0.3, -0.2], [0.5, np.nan])
+
+
+def test_the_model_replays_itself_from_outputs_and_slopes():
+    ones, y, u, start = model_record()
+    poles = np.asarray(LOOP.tp)
+    outputs, ideal = start[1::2], start[0::2]
+    slopes = (ideal - outputs) / poles
+    assert state_of(LOOP, outputs, slopes) == pytest.approx(start, abs=1e-12)
+    error = tone.replay_error_db(replay(LOOP, ones[1:], u, state_of(LOOP, outputs, slopes), ones[0]), y, u[:, 0])
+    assert error < -50
+    # taking w equal to x instead leaves the replay well off
+    level = tone.replay_error_db(replay(LOOP, ones[1:], u, np.repeat(outputs, 2), ones[0]), y, u[:, 0])
+    assert level > -40
+
+
+def test_integrator_slopes_of_known_ramps():
+    sizes = sizing.size(TABLE)
+    time = np.linspace(0.0, 100e-9, 2001)
+    x1, x2 = 0.1 + 2e6 * time, 0.4 - 5e6 * time
+    record = {"time": time, "xdut.x1p": 0.9 + 0.5 * sizes.output_scale[0] * x1,
+              "xdut.x1n": 0.9 - 0.5 * sizes.output_scale[0] * x1,
+              "xdut.x2p": 0.9 + 0.5 * sizes.output_scale[1] * x2,
+              "xdut.x2n": 0.9 - 0.5 * sizes.output_scale[1] * x2}
+    # 2e6 and -5e6 a second over 50 ns
+    assert tone.integrator_slopes(record, 40e-9, sizes, 50e-9) == pytest.approx([0.1, -0.25], rel=1e-9)
+    with pytest.raises(readout.ReadoutError):
+        tone.integrator_slopes(record, 100e-9, sizes, 50e-9)
+    with pytest.raises(readout.ReadoutError, match="did not save"):
+        tone.integrator_slopes({key: value for key, value in record.items() if key != "xdut.x2n"}, 40e-9, sizes, 50e-9)
 
 
 def test_replay_window_needs_the_saved_states():
