@@ -3,7 +3,7 @@
 The transistor loop runs the tone deck. The model runs the same tone closed loop from the same
 release, with the block parameters that this command simulates itself, and the two quantizer-input
 rms values over the measured window are compared. The model's loop filter is also replayed open
-loop on the transistors' own codes and input from their state at the window's first edge, and its
+loop on the transistors' own codes and input, restarted from their state every 16 cycles, and its
 quantizer input is compared with theirs cycle by cycle.
 """
 
@@ -23,6 +23,7 @@ TONE_FS = 0.5                 # as in the tone deck
 TONE_HZ = 390.625e3
 POINTS = 50                   # input points a cycle in the replay, one per ns
 SLOPE_SPAN_S = 0.5e-9
+SEGMENT = 16                  # cycles of open-loop replay between restarts, a third of the resonance
 
 
 def model_window(nominal, circuit, clock, release, first, cycles, period):
@@ -87,18 +88,42 @@ def replay_error_db(y_model, y_transistors, u):
     return float(20.0 * np.log10(np.sqrt(np.mean((y_model - y_transistors) ** 2)) / reference))
 
 
+def segmented_replay(loop, ones, u, state_at, previous, weights=None, eld_weights=None, segment=None):
+    """The replay's y, restarted every segment cycles from state_at(n), the state at cycle n.
+
+    Run open loop over a whole window, the loop filter builds up near its resonance (49 cycles,
+    close to the tone) whatever error follows the tone. A DAC delay that is off by δ puts c1 δ v
+    into x1 each cycle, so 0.05 ns moved the figure of a 128-cycle replay by about 4 dB. A
+    restart every SEGMENT cycles keeps that build-up out, while c1, d and the DAC still act on
+    every cycle."""
+    segment = SEGMENT if segment is None else segment
+    if not (isinstance(segment, int) and segment >= 1):
+        raise ValueError("a segment holds one cycle or more")
+    ones = np.asarray(ones)
+    pieces = []
+    for first in range(0, len(ones), segment):
+        before = previous if first == 0 else int(ones[first - 1])
+        pieces.append(replay(loop, ones[first:first + segment], u[first:first + segment], state_at(first), before,
+                             weights=weights, eld_weights=eld_weights))
+    return np.concatenate(pieces) if pieces else np.zeros(0)
+
+
 def replay_window(record, settle, cycles, threshold, loop, circuit, sizes):
     """(model's y, transistors' y, u at each edge) over the window, the model's loop filter driven
-    by the transistors' codes and input from their state at the window's first edge."""
+    by the transistors' codes and input from their state at the first edge of each segment."""
     if settle < 1:
         raise readout.ReadoutError("the replay takes the code of the cycle before the window")
     span = readout.window(record, readout.release(record, threshold), settle + cycles, threshold)
     edges, ones, previous = span.edges[settle:], span.ones[settle:], int(span.ones[settle - 1])
     u = input_points(record, edges)
     period = float(np.mean(np.diff(edges)))
-    start = state_of(loop, integrator_outputs(record, edges[0], sizes),
-                     integrator_slopes(record, edges[0], sizes, period))
-    y_model = replay(loop, ones, u, start, previous, weights=circuit.dac_units, eld_weights=circuit.eld_units)
+
+    def state_at(n):
+        return state_of(loop, integrator_outputs(record, edges[n], sizes),
+                        integrator_slopes(record, edges[n], sizes, period))
+
+    y_model = segmented_replay(loop, ones, u, state_at, previous,
+                               weights=circuit.dac_units, eld_weights=circuit.eld_units)
     y_transistors = readout.node_before(record, edges[:-1], circuit.node_scale_v)
     return y_model, y_transistors, u[:, 0]
 

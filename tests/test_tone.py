@@ -1,6 +1,8 @@
 """The open-loop replay of the model's loop filter and its error figure."""
 
+import tomllib
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,7 +10,8 @@ import pytest
 from ctdsm import coefficients, model, readout, sizing, tone
 from ctdsm.simulate import replay, run, state_of
 
-TABLE = coefficients.read("design/coefficients.toml")
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = coefficients.read(ROOT / "design" / "coefficients.toml")
 NOMINAL = model.nominal_of(TABLE)
 CIRCUIT = model.Circuit(gbw_hz=(150e6, 100e6), pole_hz=(80e6, 60e6), dc_gain=(1000.0, 800.0), delay_ts=0.12)
 LOOP = model.loop_of(NOMINAL, CIRCUIT)
@@ -16,39 +19,70 @@ FREQUENCY = 390.625e3 / 20e6
 FIRST, CYCLES, POINTS = 20, 128, 32
 
 
+def replay_bar_db():
+    """The replay_error row's bar, as the sign-off reads it."""
+    with (ROOT / "signoff" / "dsm.toml").open("rb") as stream:
+        rows = [row for row in tomllib.load(stream)["spec"] if row["name"] == "replay_error"]
+    assert len(rows) == 1
+    return rows[0]["max"]
+
+
 def model_record(loop=LOOP):
-    """(codes, y, input points, state) of the model's own closed-loop tone over the window."""
+    """(codes from the cycle before the window, y, input points, state at each cycle) of the
+    model's own closed-loop tone over the window."""
     _, y, x, ones = run(loop, FIRST + CYCLES, amplitude=0.5, frequency=FREQUENCY, phase=0.3)
     instants = np.arange(FIRST, FIRST + CYCLES)[:, None] + np.arange(POINTS + 1)[None, :] / POINTS
     u = 0.5 * np.sin(2 * np.pi * FREQUENCY * instants + 0.3)
-    return ones[FIRST - 1:], y[FIRST:], u, x[FIRST]
+    return ones[FIRST - 1:], y[FIRST:], u, x[FIRST:]
 
 
-def replay_error(loop):
-    ones, y, u, start = model_record()
-    return tone.replay_error_db(replay(loop, ones[1:], u, start, ones[0]), y, u[:, 0])
+def replay_error(loop, segment=None):
+    ones, y, u, states = model_record()
+    replayed = tone.segmented_replay(loop, ones[1:], u, lambda n: states[n], ones[0], segment=segment)
+    return tone.replay_error_db(replayed, y, u[:, 0])
 
 
 def test_the_model_replays_its_own_record():
     assert replay_error(LOOP) < -50
+    assert replay_error(LOOP, segment=CYCLES) < -50
+    assert replay_error(LOOP, segment=5) < -50
+
+
+def test_replay_bar_is_tighter_than_its_first_value():
+    assert replay_bar_db() < -10
 
 
 def test_replay_catches_c1_at_0_8():
-    assert replay_error(replace(LOOP, c=(0.8 * LOOP.c[0], LOOP.c[1]))) > -10
+    assert replay_error(replace(LOOP, c=(0.8 * LOOP.c[0], LOOP.c[1]))) > replay_bar_db()
 
 
 def test_replay_catches_d_at_0_7():
-    assert replay_error(replace(LOOP, d=0.7 * LOOP.d)) > -10
+    assert replay_error(replace(LOOP, d=0.7 * LOOP.d)) > replay_bar_db()
 
 
-@pytest.mark.xfail(strict=True, reason="against the rms of y - u the -10 dB bar passes c1 x 0.9 (about -16 dB)")
 def test_replay_catches_c1_at_0_9():
-    assert replay_error(replace(LOOP, c=(0.9 * LOOP.c[0], LOOP.c[1]))) > -10
+    assert replay_error(replace(LOOP, c=(0.9 * LOOP.c[0], LOOP.c[1]))) > replay_bar_db()
 
 
-@pytest.mark.xfail(strict=True, reason="against the rms of y - u the -10 dB bar passes d x 0.9 (about -18 dB)")
 def test_replay_catches_d_at_0_9():
-    assert replay_error(replace(LOOP, d=0.9 * LOOP.d)) > -10
+    assert replay_error(replace(LOOP, d=0.9 * LOOP.d)) > replay_bar_db()
+
+
+def test_segments_restart_from_their_own_state():
+    ones, y, u, states = model_record()
+    start_at = lambda n: states[n] + (np.array([0.05, 0.05, 0.0, 0.0]) if n == 16 else 0.0)
+    replayed = tone.segmented_replay(LOOP, ones[1:], u, start_at, ones[0])
+    apart = np.abs(replayed - y) > 1e-3
+    # only the second segment starts off, and it alone goes wrong
+    assert not apart[:16].any() and apart[16:32].all() and not apart[32:].any()
+    assert tone.SEGMENT == 16
+
+
+def test_segmented_replay_refuses_an_empty_segment():
+    ones, _, u, states = model_record()
+    for segment in (0, -4, 2.5):
+        with pytest.raises(ValueError):
+            tone.segmented_replay(LOOP, ones[1:], u, lambda n: states[n], ones[0], segment=segment)
 
 
 def test_replay_error_known_answer_in_both_orders():
@@ -74,7 +108,8 @@ def test_replay_error_refuses_garbled_input():
 
 
 def test_replay_refuses_garbled_codes_and_state():
-    ones, _, u, start = model_record()
+    ones, _, u, states = model_record()
+    start = states[0]
     with pytest.raises(ValueError):
         replay(LOOP, ones[2:], u, start, ones[0])
     with pytest.raises(ValueError):
@@ -99,7 +134,8 @@ def test_state_of_puts_the_ideal_integrator_ahead_of_its_pole():
 
 
 def test_the_model_replays_itself_from_outputs_and_slopes():
-    ones, y, u, start = model_record()
+    ones, y, u, states = model_record()
+    start = states[0]
     poles = np.asarray(LOOP.tp)
     outputs, ideal = start[1::2], start[0::2]
     slopes = (ideal - outputs) / poles
