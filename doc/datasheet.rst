@@ -42,8 +42,8 @@ same corner and sample; every other row is from transistors.
      -
      -
      - tone
-   * - Replay of the transistors' codes and input through the model's loop filter, rms of the y difference against rms of y - u (dB, own limit -10)
-     - -13.71
+   * - Replay of the transistors' codes and input through the model's loop filter, restarted from their state every 16 cycles, rms of the y difference against rms of y - u (dB, own limit -20)
+     - -23.75 (recomputed from this run's waveforms)
      -
      -
      - tone
@@ -571,7 +571,8 @@ this release) meet every row apart from the first op-amp's phase margin at ff, 8
 (58.4 degrees), which the specification states at the slow corner only. At the RC extremes,
 which no sign-off corner reaches, the model's worst peak SNDR is 59.16 and 61.07 dB and its S
 1.10 and 1.01. The preamplifiers' delay is not in the excess loop delay row, and it puts the
-loop's delay at slow just over the S-figure box. The replay row's bar of -10 dB does not catch a
-10 % error of c1 or d, and those two unit tests stay as listed misses. CI takes 84 minutes, over
-its 60-minute aim.
+loop's delay at slow just over the S-figure box. The model's DAC step comes about 0.16 ns
+earlier than the transistors', and its integrators' delays are taken from their loops'
+crossovers rather than their closed-loop response (doc/failures.rst, Replay of the loop filter).
+CI takes 84 minutes, over its 60-minute aim.
 The model's ``|NTF(1)|`` reads 0.0201 at slow against the coefficient search's bound of 0.02.

@@ -413,3 +413,47 @@ Cost of CI
   CLKB's crossing, inside the comparators' kickback, which the tone comparison no longer uses.
   The offset row's samples at tt spread by 1.2 mV (sigma), so the 0.6 mV error is within its
   margin, but the estimate is not proven for quantizer-side offsets.
+
+Replay of the loop filter
+-------------------------
+
+Every replay figure in this section is recomputed in Python from the waveforms and block-deck
+logs that the tone bench saved at tt in the CI run of a clean clone of 70b2cde (schematic). The
+transistor loop was not run again.
+
+* **The replay took each integrator's ideal output equal to its loaded output at the start.**
+  Behind its parasitic pole the model keeps the ideal integrator's output w apart from the
+  output x, and x follows w with x' = (w - x)/tp. The replay set w to x at the window's first
+  edge, but both outputs move by about 0.1 of a unit a cycle there, so w was off by tp x' (0.003
+  of a unit in int1 and 0.005 in int2). The open loop keeps such an error to the end: the
+  model's x2 ran 0.029 of a unit rms from the transistors' against 0.004 in x1. Fix: w = x + tp
+  x', with x' taken from the saved outputs over 0.5 ns either side of the edge
+  (``tone.integrator_slopes``). The replay reads -18.19 dB instead of -13.71 dB.
+* **Over the whole window the replay measured the DAC's timing more than the loop filter.** The
+  loop filter is a resonator of 49 cycles, near the tone's 51, and in a 128-cycle open-loop run
+  it builds up any error that follows the tone. A DAC delay that is off by δ is such an error
+  (c1 δ v enters x1 each cycle). The whole-window figure read -9.8 dB with the model's DAC
+  0.143 ns earlier, -21.9 dB with it 0.05 ns later and -15.5 dB with it 0.16 ns later, while
+  1e-4 of a unit in the first integrator's start moved it by 0.12 dB. On the model's own record
+  c1 times 0.9 read -15.4 dB. Fix: the replay restarts from the transistors' state every 16
+  cycles (``tone.SEGMENT``). The run reads -23.75 dB, and -21.0 to -24.5 dB over the same DAC
+  delays. On the model's own record c1 times 0.9 now reads -7.5 dB, d times 0.9 -17.0 dB, c1
+  times 0.8 -1.2 dB and d times 0.7 -7.4 dB. The row's bar is now -20 dB, and the two 10 % cases
+  pass as tests against it.
+* **The model's DAC step comes 0.16 ns early, and its integrators' delays and gains are read at
+  the wrong place.** Found, not fixed. A regression of the first integrator's cycle-by-cycle
+  increments, driven by the transistors' own input, x2 and codes, puts the DAC's step 0.16 ±
+  0.01 ns after the model's, alike for steps of one and two units in either direction. Two
+  causes add up to it. The ELD deck times the DAC from the CLK pin, but the comparators sample
+  at CLKB, 0.143 ns later. And an integrator takes the DAC's charge, whose area-equivalent step
+  (a run of the ELD deck's circuit with 0.05 ns steps) comes 0.23 to 0.34 ns after the 50 %
+  crossing that the deck reads, at 4.20 to 4.31 ns after CLKB. In AC runs of the int1_loop and
+  int2_loop decks' circuits (a current into int1's virtual grounds, a voltage at int2's input)
+  the closed-loop integrators delay by 1.46 and 3.10 ns from 1 to 10 MHz, where the model takes
+  1.51 and 2.49 ns from each loop's crossover, and their gains are 0.9743 and 0.9724 against
+  the model's 0.9765 and 0.9755. The first integrator's increments also carry an input-side
+  offset of about -0.11 mV, which the model leaves out (the offset check reads -0.16 mV with
+  nothing planted). With the measured step time, delays and gains, the 16-cycle replay reads
+  -24.5 dB and the whole-window replay -14.4 dB. These figures come from the ELD and integrator
+  decks, which belong to other blocks, and they would move the model's S-figure and peak SNDR,
+  so the change and a model run with it were not made.
