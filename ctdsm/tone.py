@@ -92,7 +92,7 @@ def segmented_replay(loop, ones, u, state_at, previous, weights=None, eld_weight
     """The replay's y, restarted every segment cycles from state_at(n), the state at cycle n.
 
     Run open loop over a whole window, the loop filter builds up near its resonance (49 cycles,
-    close to the tone) whatever error follows the tone. A DAC delay that is off by δ puts c1 δ v
+    close to the tone) whatever error follows the tone. A DAC delay that is off by dt puts c1 dt v
     into x1 each cycle, so 0.05 ns moved the figure of a 128-cycle replay by about 4 dB. A
     restart every SEGMENT cycles keeps that build-up out, while c1, d and the DAC still act on
     every cycle."""

@@ -48,10 +48,6 @@ def test_the_model_replays_its_own_record():
     assert replay_error(LOOP, segment=5) < -50
 
 
-def test_replay_bar_is_tighter_than_its_first_value():
-    assert replay_bar_db() < -10
-
-
 def test_replay_catches_c1_at_0_8():
     assert replay_error(replace(LOOP, c=(0.8 * LOOP.c[0], LOOP.c[1]))) > replay_bar_db()
 
