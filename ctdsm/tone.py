@@ -3,7 +3,7 @@
 The transistor loop runs the tone deck. The model runs the same tone closed loop from the same
 release, with the block parameters that this command simulates itself, and the two quantizer-input
 rms values over the measured window are compared. The model's loop filter is also replayed open
-loop on the transistors' own codes and input, restarted from their state every 16 cycles, and its
+loop on the transistors' own codes and input, restarted from their state every 32 cycles, and its
 quantizer input is compared with theirs cycle by cycle.
 """
 
@@ -23,7 +23,7 @@ TONE_FS = 0.5                 # as in the tone deck
 TONE_HZ = 390.625e3
 POINTS = 50                   # input points a cycle in the replay, one per ns
 SLOPE_SPAN_S = 0.5e-9
-SEGMENT = 16                  # cycles of open-loop replay between restarts, a third of the resonance
+SEGMENT = 32                  # cycles of open-loop replay between restarts, two thirds of the resonance
 
 
 def model_window(nominal, circuit, clock, release, first, cycles, period):
@@ -95,7 +95,8 @@ def segmented_replay(loop, ones, u, state_at, previous, weights=None, eld_weight
     close to the tone) whatever error follows the tone. A DAC delay that is off by dt puts c1 dt v
     into x1 each cycle, so 0.05 ns moved the figure of a 128-cycle replay by about 4 dB. A
     restart every SEGMENT cycles keeps that build-up out, while c1, d and the DAC still act on
-    every cycle."""
+    every cycle. Shorter segments hide the resonator: at 16 cycles g at half its value went
+    unseen."""
     segment = SEGMENT if segment is None else segment
     if not (isinstance(segment, int) and segment >= 1):
         raise ValueError("a segment holds one cycle or more")

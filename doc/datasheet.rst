@@ -42,8 +42,8 @@ same corner and sample; every other row is from transistors.
      -
      -
      - tone
-   * - Replay of the transistors' codes and input through the model's loop filter, restarted from their state every 16 cycles, rms of the y difference against rms of y - u (dB, own limit -20)
-     - -23.75 (recomputed from this run's waveforms)
+   * - Replay of the transistors' codes and input through the model's loop filter, restarted from their state every 32 cycles, rms of the y difference against rms of y - u (dB, own limit -18)
+     - -22.00 (recomputed from this run's waveforms)
      -
      -
      - tone

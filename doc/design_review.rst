@@ -213,11 +213,12 @@ made at tt. Five more cases (M1 to M5) were found.
        so the 1.5 dB row passes real loop errors. Its -1.13 dB was unexplained.
      - moderate
      - Own row ``replay_error_db``: the model's loop filter replays the transistors' own codes and
-       input open loop, restarted from their state every 16 cycles, and y is compared cycle by
+       input open loop, restarted from their state every 32 cycles, and y is compared cycle by
        cycle. The -1.13 dB came from reading the node inside the comparators' kickback. RST now
        falls halfway between clock edges.
-     - Row ``replay_error_db`` (at most -20 dB at tt); ``tests/test_tone.py``. The bar catches
-       c1 and d at 0.9 times their values.
+     - Row ``replay_error_db`` (at most -18 dB at tt); ``tests/test_tone.py``. The bar catches
+       c1 and d at 0.9 times their values and g at half and double, but not c2 at 0.9, which
+       stays as a listed miss.
    * - M5
      - The model took a1, a2, b, d and the node's 0.2 V a unit from the design at every corner,
        and the ELD DAC's units had no mismatch. A d that is 10 % off moves the SNDR at -3 dBFS

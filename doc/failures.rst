@@ -431,29 +431,34 @@ transistor loop was not run again.
   (``tone.integrator_slopes``). The replay reads -18.19 dB instead of -13.71 dB.
 * **Over the whole window the replay measured the DAC's timing more than the loop filter.** The
   loop filter is a resonator of 49 cycles, near the tone's 51, and in a 128-cycle open-loop run
-  it builds up any error that follows the tone. A DAC delay that is off by δ is such an error
-  (c1 δ v enters x1 each cycle). The whole-window figure read -9.8 dB with the model's DAC
+  it builds up any error that follows the tone. A DAC delay that is off by dt is such an error
+  (c1 dt v enters x1 each cycle). The whole-window figure read -9.8 dB with the model's DAC
   0.143 ns earlier, -21.9 dB with it 0.05 ns later and -15.5 dB with it 0.16 ns later, while
   1e-4 of a unit in the first integrator's start moved it by 0.12 dB. On the model's own record
-  c1 times 0.9 read -15.4 dB. Fix: the replay restarts from the transistors' state every 16
-  cycles (``tone.SEGMENT``). The run reads -23.75 dB, and -21.0 to -24.5 dB over the same DAC
-  delays. On the model's own record c1 times 0.9 now reads -7.5 dB, d times 0.9 -17.0 dB, c1
-  times 0.8 -1.2 dB and d times 0.7 -7.4 dB. The row's bar is now -20 dB, and the two 10 % cases
-  pass as tests against it.
+  c1 times 0.9 read -15.4 dB. Fix: the replay restarts from the transistors' state every 32
+  cycles (``tone.SEGMENT``). The run reads -22.00 dB, and -19.26 to -22.00 dB over the same DAC
+  delays. On the model's own record c1 times 0.9 now reads -9.7 dB, d times 0.9 -17.0 dB, g at
+  half and at double its value -15.9 and -14.3 dB. The row's bar is now -18 dB, and the two
+  10 % cases pass as tests against it. Tried: restarts every 16 cycles read -23.75 dB on the
+  run and -7.5 dB for c1 times 0.9, but g at half its value read -24.4 dB, and a resonator that
+  the replay cannot see is no check of it. Not caught at any segment length: c2 times 0.9, which
+  reads about -22 dB and stays in the tests as a listed miss.
 * **The model's DAC step comes 0.16 ns early, and its integrators' delays and gains are read at
   the wrong place.** Found, not fixed. A regression of the first integrator's cycle-by-cycle
   increments, driven by the transistors' own input, x2 and codes, puts the DAC's step 0.16 ±
   0.01 ns after the model's, alike for steps of one and two units in either direction. Two
-  causes add up to it. The ELD deck times the DAC from the CLK pin, but the comparators sample
-  at CLKB, 0.143 ns later. And an integrator takes the DAC's charge, whose area-equivalent step
-  (a run of the ELD deck's circuit with 0.05 ns steps) comes 0.23 to 0.34 ns after the 50 %
-  crossing that the deck reads, at 4.20 to 4.31 ns after CLKB. In AC runs of the int1_loop and
+  effects of opposite sign meet in it. The ELD deck times the DAC from the CLK pin, but the
+  comparators sample at CLKB, 0.143 ns later, which alone would put the model's step late. An
+  integrator, though, takes the DAC's charge, whose area-equivalent step (a run of the ELD
+  deck's circuit with 0.05 ns steps) comes 0.23 to 0.34 ns after the 50 % crossing that the
+  deck reads, at 4.20 to 4.31 ns after CLKB against the model's 4.08 ns. In AC runs of the int1_loop and
   int2_loop decks' circuits (a current into int1's virtual grounds, a voltage at int2's input)
   the closed-loop integrators delay by 1.46 and 3.10 ns from 1 to 10 MHz, where the model takes
   1.51 and 2.49 ns from each loop's crossover, and their gains are 0.9743 and 0.9724 against
   the model's 0.9765 and 0.9755. The first integrator's increments also carry an input-side
   offset of about -0.11 mV, which the model leaves out (the offset check reads -0.16 mV with
-  nothing planted). With the measured step time, delays and gains, the 16-cycle replay reads
-  -24.5 dB and the whole-window replay -14.4 dB. These figures come from the ELD and integrator
-  decks, which belong to other blocks, and they would move the model's S-figure and peak SNDR,
-  so the change and a model run with it were not made.
+  nothing planted). With the measured step time, delays and gains put into the model by hand,
+  the replay reads -21.33 dB in 32-cycle segments (-22.00 dB without them), -24.52 dB in
+  16-cycle ones (-23.75 dB) and -14.42 dB over the whole window (-18.19 dB). These figures come
+  from the ELD and integrator decks, which belong to other blocks, and they would move the
+  model's S-figure and peak SNDR, so the change and a model run with it were not made.

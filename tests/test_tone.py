@@ -67,11 +67,20 @@ def test_replay_catches_d_at_0_9():
 def test_segments_restart_from_their_own_state():
     ones, y, u, states = model_record()
     start_at = lambda n: states[n] + (np.array([0.05, 0.05, 0.0, 0.0]) if n == 16 else 0.0)
-    replayed = tone.segmented_replay(LOOP, ones[1:], u, start_at, ones[0])
+    replayed = tone.segmented_replay(LOOP, ones[1:], u, start_at, ones[0], segment=16)
     apart = np.abs(replayed - y) > 1e-3
     # only the second segment starts off, and it alone goes wrong
     assert not apart[:16].any() and apart[16:32].all() and not apart[32:].any()
-    assert tone.SEGMENT == 16
+
+
+def test_replay_catches_the_resonator_at_half_and_double():
+    assert replay_error(replace(LOOP, g=0.5 * LOOP.g)) > replay_bar_db()
+    assert replay_error(replace(LOOP, g=2.0 * LOOP.g)) > replay_bar_db()
+
+
+@pytest.mark.xfail(strict=True, reason="c2 at 0.9 moves the replay by about -22 dB at any segment length")
+def test_replay_catches_c2_at_0_9():
+    assert replay_error(replace(LOOP, c=(LOOP.c[0], 0.9 * LOOP.c[1]))) > replay_bar_db()
 
 
 def test_segmented_replay_refuses_an_empty_segment():

@@ -34,7 +34,7 @@ CI run (`.ci/run`) of a clean clone of commit 70b2cde on 2026-12-21, at tt (1.8 
 | Peak SNDR, worst of five samples (no mismatch), model | >= 57 dB | 61.31 (64.16) | 60.56 (62.89) | 61.45 (63.31) | met |
 | S-figure at the measured GBW and delay, model | >= 1 | 1.131 | 1.102 | 1.026 | met |
 | Model against transistors, quantizer-input rms of the -6 dBFS tone | ±1.5 dB | +0.10 | | | met |
-| Replay of the transistors' codes, model against transistors (own row) | <= -20 dB | -23.75 (recomputed from this run's waveforms) | | | met |
+| Replay of the transistors' codes, model against transistors (own row) | <= -18 dB | -22.00 (recomputed from this run's waveforms) | | | met |
 | DC code error at -0.5, 0, +0.5 of full scale | ±1 % FS | 0.57, 0.00, -0.57 | 0.43, 0.00, -0.57 | 0.57, 0.00, -0.57 | met |
 | Decision errors in the dc runs | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | Longest end-code run, -6 dBFS tone | <= 2 cycles | 0 (no decision error) | | | met |
@@ -165,7 +165,7 @@ one of those errors. The node's a1, a2, b and d, its volts a unit and the ELD un
 all come from the summing-node deck. The tone bench runs the transistor loop and the model on
 the same -6 dBFS tone from the same instant and compares their quantizer-input rms. It also
 replays the transistors' own codes and input through the model's loop filter, restarted from the
-transistors' state every 16 cycles, and compares the two y cycle by cycle (`replay_error_db`).
+transistors' state every 32 cycles, and compares the two y cycle by cycle (`replay_error_db`).
 
 Building the model found two faults of the circuit and one of the readout. The comparators read
 the outer ladder taps 10 to 20 % wide, because the StrongARMs' input gates drew the summing
