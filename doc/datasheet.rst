@@ -573,6 +573,6 @@ which no sign-off corner reaches, the model's worst peak SNDR is 59.16 and 61.07
 1.10 and 1.01. The preamplifiers' delay is not in the excess loop delay row, and it puts the
 loop's delay at slow just over the S-figure box. The model's DAC step comes about 0.16 ns
 earlier than the transistors', and its integrators' delays are taken from their loops'
-crossovers rather than their closed-loop response (doc/failures.rst, Replay of the loop filter).
+crossovers rather than their closed-loop response (Design failures, Replay of the loop filter).
 CI takes 84 minutes, over its 60-minute aim.
 The model's ``|NTF(1)|`` reads 0.0201 at slow against the coefficient search's bound of 0.02.
