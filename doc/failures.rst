@@ -418,8 +418,10 @@ Replay of the loop filter
 -------------------------
 
 Every replay figure in this section is recomputed in Python from the waveforms and block-deck
-logs that the tone bench saved at tt in the CI run of a clean clone of 70b2cde (schematic). The
-transistor loop was not run again.
+logs that the tone bench saved at tt in the CI run of a clean clone of 70b2cde (schematic). One
+rerun of the tone bench at tt (``signoff sim``, with the replay in 16-cycle segments) wrote
+byte-identical waveforms and read -23.75 dB, model_agreement +0.10 dB and no decision error. The
+bench was not rerun with 32-cycle segments.
 
 * **The replay took each integrator's ideal output equal to its loaded output at the start.**
   Behind its parasitic pole the model keeps the ideal integrator's output w apart from the
