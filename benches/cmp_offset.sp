@@ -41,15 +41,16 @@ xdiode bn bn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 p
 xdut vdd 0 clkb inp inn refp refn bn q qb cmp
 xretime vdd 0 clkd q 0 0 0 0 0 0 t1 t2 t3 t4 t5 t6 t7 retime
 
-* a 50 ps step limit; 0.5 ns reads a 12 mV offset 0.7 mV larger
-.tran 50p 15n
+* a 50 ps step limit; 0.5 ns reads a 12 mV offset 0.7 mV larger. The comparator has decided
+* within 2 ns of the edge, so each run stops 5 ns after it.
+.tran 50p 8n 0 50p
 
 * Each step alters the input sources and runs again. The circuit is not reloaded, so the sample keeps
 * its mismatch draw; alterparam would need a reset, which reloads the models for about 6 s a step.
 .control
 save q vdd
 
-* decision at the first clock edge, read at the last point, 12 ns after it
+* decision at the first clock edge, read at the last point, 5 ns after it
 define decision(q, supply) q[length(q) - 1] gt 0.5*supply[length(supply) - 1]
 
 * the decisions at both ends of the range must differ, or the offset lies outside it

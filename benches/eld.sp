@@ -32,14 +32,18 @@ vtoggle toggle 0 pulse(-1 1 26n 1n 1n 49n 100n)
 rnodep yp_drive yp 2.43k
 rnoden yn_drive yn 2.43k
 
-* 20 MHz clock with 0.2 ns edges through 50 ohm, measured at its eleventh rising edge. The
-* model starts the clock at 50 ns and measures at the fifth edge, which reads 0.02 to 0.05 ns
-* off the 1 us start at the three corners.
-.param t_clock=1u t_edge={t_clock + 0.49u}
+* 20 MHz clock with 0.2 ns edges through 50 ohm, measured at its seventh rising edge, where y
+* steps from +0.5 to -0.5. The circuit sits at its operating point until the clock starts, so the
+* clock starts at once: the eleventh edge read 4.2086 ns at tt after a 1 us, a 100 ns and no
+* start alike. The delay still creeps up by half its remaining distance every 100 ns, and the
+* seventh edge reads 3 ps short of the eleventh at tt and slow. The model starts the clock at
+* 50 ns and reads its fifth edge, where y steps the other way and the delay is 0.1 ns shorter.
+.param t_clock=0 t_edge={t_clock + 0.29u}
 vclock clk_source 0 pulse(0 {vdd} {t_clock} 0.2n 0.2n 24.8n 50n)
 rclock clk_source clk 50
 
-.tran 0.1n {t_edge + 70n}
+* the DAC current crosses within 15 ns of the edge
+.tran 0.1n {t_edge + 25n}
 .meas tran delay trig v(clk) val={vdd/2} td={t_edge} rise=1 targ par('(i(vmeterp)-i(vmetern))*1e6') val=0 td={t_edge} cross=1
 .meas tran eld_ns param='delay*1e9'
 .end

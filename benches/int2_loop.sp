@@ -135,26 +135,30 @@ print cm_gbw_mhz cm_pm_deg
 * range ends where the op-amp's incremental gain has fallen to half of its value at the centre.
 * The tight tolerances keep the microvolts at the op-amp's inputs out of the solver's noise.
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
-dc vtarget -2 2 0.01
-let out_diff = v(outp) - v(outn)
-let gain = abs(deriv(out_diff)/deriv(v(aip) - v(ain)))
-let points = length(out_diff)
+
+* Every sweep point needs a gmin-stepping solve, so a 0.1 V sweep finds each end of the range and
+* 10 mV sweeps read the centre and the two ends; a 10 mV end whose window misses the half-gain
+* point is read again from the centre. Run alone, the 401-point sweep cost 42 s at tt.
+dc vtarget -2 2 0.1
+let coarse_out = v(outp) - v(outn)
+let coarse_gain = abs(deriv(coarse_out)/deriv(v(aip) - v(ain)))
+let points = length(coarse_out)
 let centre = 0
 let index = 1
 while index lt points
-  if abs(out_diff[index]) lt abs(out_diff[centre])
+  if abs(coarse_out[index]) lt abs(coarse_out[centre])
     let centre = index
   end
   let index = index + 1
 end
-let half_gain = gain[centre]/2
+let coarse_half = coarse_gain[centre]/2
 let upper = centre
 let lower = centre
 let walking = 1
 while walking
   let walking = 0
   if upper lt points - 1
-    if gain[upper + 1] ge half_gain
+    if coarse_gain[upper + 1] ge coarse_half
       let upper = upper + 1
       let walking = 1
     end
@@ -164,7 +168,7 @@ let walking = 1
 while walking
   let walking = 0
   if lower gt 0
-    if gain[lower - 1] ge half_gain
+    if coarse_gain[lower - 1] ge coarse_half
       let lower = lower - 1
       let walking = 1
     end
@@ -173,11 +177,96 @@ end
 if upper eq points - 1 or lower eq 0
   echo "error: the op-amp's gain stays above half at an end of the output sweep"
 else
-  let output_range_v = out_diff[upper]
-  if -out_diff[lower] lt output_range_v
-    let output_range_v = -out_diff[lower]
+  * each sweep makes a new plot, so what the next one needs is kept in variables
+  let centre_target = -2 + 0.1*centre
+  let start = centre_target - 0.02
+  let stop = centre_target + 0.02
+  let upper_end = -2 + 0.1*upper
+  let lower_end = -2 + 0.1*lower
+  set centre_target = $&centre_target
+  set start = $&start
+  set stop = $&stop
+  set upper_end = $&upper_end
+  set lower_end = $&lower_end
+
+  * the centre's gain from the middle of five 10 mV points
+  dc vtarget $start $stop 0.01
+  let fine_out = v(outp) - v(outn)
+  let fine_gain = abs(deriv(fine_out)/deriv(v(aip) - v(ain)))
+  let half_gain = fine_gain[2]/2
+  set half_gain = $&half_gain
+
+  * Each side's window runs outward from 0.1 V inside its coarse end to 0.2 V beyond it. Its
+  * first point is the window's edge, so the walk starts at the second, which must be above half,
+  * and stops at the last point above half before the first below it. A window that misses is
+  * swept again from the centre to the end of the range.
+  set found_upper = 0
+  set found_lower = 0
+  foreach direction 1 -1
+    if $direction > 0
+      let end = $upper_end
+    else
+      let end = $lower_end
+    end
+    let start = end - 0.1*$direction
+    let stop = end + 0.2*$direction
+    set start = $&start
+    set stop = $&stop
+    set found = 0
+    foreach attempt 1 2
+      if $found = 0
+        if $attempt = 2
+          let start = $centre_target - 0.01*$direction
+          let stop = 2*$direction
+          set start = $&start
+          set stop = $&stop
+        end
+        let step = 0.01*$direction
+        set step = $&step
+        dc vtarget $start $stop $step
+        let fine_out = v(outp) - v(outn)
+        let fine_gain = abs(deriv(fine_out)/deriv(v(aip) - v(ain)))
+        let count = length(fine_out)
+        let index = 1
+        let walking = 1
+        while walking
+          let walking = 0
+          if index lt count - 2
+            if fine_gain[index + 1] ge $half_gain
+              let index = index + 1
+              let walking = 1
+            end
+          end
+        end
+        if fine_gain[1] ge $half_gain
+          if index lt count - 2
+            let edge = $direction*fine_out[index]
+            set found = 1
+            if $direction > 0
+              set upper_range = $&edge
+              set found_upper = 1
+            else
+              set lower_range = $&edge
+              set found_lower = 1
+            end
+          end
+        end
+      end
+    end
   end
-  echo "output_range_v = $&output_range_v"
+  if $found_upper = 1
+    if $found_lower = 1
+      let output_range_v = $upper_range
+      if $lower_range lt output_range_v
+        let output_range_v = $lower_range
+      end
+      echo "output_range_v = $&output_range_v"
+    else
+      echo "error: the op-amp's gain stays above half at an end of the output sweep"
+    end
+  else
+    echo "error: the op-amp's gain stays above half at an end of the output sweep"
+  end
 end
 .endc
 .end

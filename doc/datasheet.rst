@@ -463,8 +463,8 @@ the model's isnoisy = 0), which the deck checks on the input resistors before it
 the DAC units take 59 % of the noise power, the reference current 14 %, the DAC return sources
 11 %, the input resistors 10 % and the op-amp 7 %.
 
-The thresholds deck finds each comparator's threshold by bisection on a DC input at the summing
-node, with the real ladder and clock.
+The thresholds deck finds each comparator's threshold with a bracket on a DC input at the summing
+node, with the real ladder and clock, closed to 40 uV by a secant on the StrongARM's decision time.
 
 Quantizer
 ---------

@@ -1,5 +1,6 @@
 """Runs test copies of benches through signoff sim and reads back what they printed."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -8,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def simulate(tmp_path, decks):
-    """Runs each test deck once at tt and returns the figures that its log printed.
+    """Runs each test deck once at tt, BENCHSIM_JOBS (default 8) at a time, and returns the figures
+    that its log printed.
 
     signoff exits non-zero when a run fails, which some cases must, so the logs are read instead."""
     subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True)
@@ -18,7 +20,7 @@ def simulate(tmp_path, decks):
         config += ["", "[[bench]]", f'name = "{name}"', f'deck = "{tmp_path / name}.sp"']
     (tmp_path / "test.toml").write_text("\n".join(config) + "\n")
     out = tmp_path / "out"
-    subprocess.run(["signoff", "sim", str(tmp_path / "test.toml"), *decks, "--corner", "tt", "-j", str(min(len(decks), 8)), "--out", str(out)],
+    subprocess.run(["signoff", "sim", str(tmp_path / "test.toml"), *decks, "--corner", "tt", "-j", str(min(len(decks), int(os.environ.get("BENCHSIM_JOBS", 8)))), "--out", str(out)],
                    cwd=ROOT, capture_output=True)
     figures = {}
     for name in decks:
