@@ -65,7 +65,11 @@ cloadn yn 0 170f
 let period = 50n
 let stop = 10n + 9*period
 save i(vp) i(vn) v(yp) v(yn) v(xmain.xswitch.gp1) v(xmain.xswitch.gn1) v(xmain.u1)
-tran 20p $&stop
+* Gear at trtol 1 with a 50 ps step limit reads within 0.5 mV (unit drain) and 6 % (glitches, the
+* ELD node's common-mode peak 8 % lower) of trapezoidal steps of at most 20 ps, in a third of the
+* CPU; at 50 ps the trapezoidal run rang past its 1 % settling band (7.2 ns against 2.3 ns).
+option method=gear trtol=1
+tran 20p $&stop 0 50p
 linearize i(vp) i(vn) v(yp) v(yn) v(xmain.xswitch.gp1) v(xmain.xswitch.gn1) v(xmain.u1)
 
 * differential and common-mode sink currents, the ELD one read across its 2.43 kOhm

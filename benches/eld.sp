@@ -25,10 +25,12 @@ bground vg_drive 0 v=v(vcm)-0.2
 vmeterp vg_drive vgp 0
 vmetern vg_drive vgn 0
 
-* quantizer input toggles between y = +0.5 and -0.5 mid-cycle, 2.43 kOhm per side like the summer
+* quantizer input toggles between y = +0.5 and -0.5 mid-cycle, 2.43 kOhm per side like the summer;
+* toggle=-1 starts it high
+.param toggle=1
 bnodep yp_drive 0 v=v(vcm)+0.05*v(toggle)
 bnoden yn_drive 0 v=v(vcm)-0.05*v(toggle)
-vtoggle toggle 0 pulse(-1 1 26n 1n 1n 49n 100n)
+vtoggle toggle 0 pulse({-toggle} {toggle} 26n 1n 1n 49n 100n)
 rnodep yp_drive yp 2.43k
 rnoden yn_drive yn 2.43k
 
@@ -36,8 +38,9 @@ rnoden yn_drive yn 2.43k
 * steps from +0.5 to -0.5. The circuit sits at its operating point until the clock starts, so the
 * clock starts at once: the eleventh edge read 4.2086 ns at tt after a 1 us, a 100 ns and no
 * start alike. The delay still creeps up by half its remaining distance every 100 ns, and the
-* seventh edge reads 3 ps short of the eleventh at tt and slow. The model starts the clock at
-* 50 ns and reads its fifth edge, where y steps the other way and the delay is 0.1 ns shorter.
+* seventh edge reads 3 ps short of the eleventh at tt and slow. The model reads the fifth edge
+* with the toggle started high, where y steps the other way and the delay is 0.12 ns shorter at
+* tt and 0.29 ns at slow.
 .param t_clock=0 t_edge={t_clock + 0.29u}
 vclock clk_source 0 pulse(0 {vdd} {t_clock} 0.2n 0.2n 24.8n 50n)
 rclock clk_source clk 50

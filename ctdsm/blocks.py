@@ -21,8 +21,9 @@ DECKS = {
     "dac_units": ("benches/dac_units.sp", {}),
     "int1_loop": ("benches/int1_loop.sp", {}),
     "int2_loop": ("benches/int2_loop.sp", {}),
-    # a short run of the ELD bench: clock from 50 ns, read at its fifth edge
-    "eld": ("benches/eld.sp", {"t_clock": "50n", "t_edge": "0.24u"}),
+    # a short run of the ELD bench, read at its fifth edge; the toggle started high makes the edges
+    # see the codes that a clock started at 50 ns saw
+    "eld": ("benches/eld.sp", {"t_edge": "0.19u", "toggle": "-1"}),
     "noise": ("benches/noise.sp", {}),
     "thresholds": ("benches/thresholds.sp", {}),
     "summing_node": ("benches/summing_node.sp", {}),
