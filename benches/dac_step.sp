@@ -65,9 +65,10 @@ cloadn yn 0 170f
 let period = 50n
 let stop = 10n + 9*period
 save i(vp) i(vn) v(yp) v(yn) v(xmain.xswitch.gp1) v(xmain.xswitch.gn1) v(xmain.u1)
-* Gear at trtol 1 with a 50 ps step limit reads within 0.5 mV (unit drain) and 6 % (glitches, the
-* ELD node's common-mode peak 8 % lower) of trapezoidal steps of at most 20 ps, in a third of the
-* CPU; at 50 ps the trapezoidal run rang past its 1 % settling band (7.2 ns against 2.3 ns).
+* Gear at trtol 1 with a 50 ps step limit reads the unit drain within 0.5 mV, delay and settling
+* within 0.06 ns, and the glitches and the ELD node's common-mode peak 3 to 10 % lower than
+* trapezoidal steps of at most 20 ps did at tt and slow, in a third of the CPU. At 50 ps the
+* trapezoidal run rang past its 1 % settling band (7.2 ns against 2.3 ns at tt).
 option method=gear trtol=1
 tran 20p $&stop 0 50p
 linearize i(vp) i(vn) v(yp) v(yn) v(xmain.xswitch.gp1) v(xmain.xswitch.gn1) v(xmain.u1)

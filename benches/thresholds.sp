@@ -134,8 +134,14 @@ while comparator lt 8
   let last[1] = low_value
   let last[2] = high
   let last[3] = high_value
-  if low_decision = high_decision
-    echo "error: comparator {$number} decides alike at both ends of its bracket"
+  let undecided = (end_times[7*(comparator - 1) + comparator - 1] ge 3n) + (end_times[7*comparator + comparator - 1] ge 3n)
+  if undecided gt 0
+    echo "error: comparator {$number} does not decide at an end of its bracket"
+  end
+  if low_decision = high_decision or undecided gt 0
+    if low_decision = high_decision
+      echo "error: comparator {$number} decides alike at both ends of its bracket"
+    end
   else
     let moved = 0
     let slow_runs = 0

@@ -413,3 +413,68 @@ Cost of CI
   CLKB's crossing, inside the comparators' kickback, which the tone comparison no longer uses.
   The offset row's samples at tt spread by 1.2 mV (sigma), so the 0.6 mV error is within its
   margin, but the estimate is not proven for quantizer-side offsets.
+
+Block decks
+-----------
+
+The figures in this section come from the schematic. Each deck ran as the model runs it (signoff's
+header at the corner, and mismatch sample 1 where named), once from the decks of 8b82cb9 and once
+from those of this section's commits, one ngspice run a core while the other workers' runs shared
+the machine, so CPU seconds scatter by some 20 %.
+
+* **The thresholds decks spent most runs on their last halvings.** The thresholds deck ran 87
+  transients (8 shared bracket ends, then 11 or 12 halvings a comparator down to 40 uV), 84 s at
+  tt and 140 s at slow; threshold_error ran 89, 285 s at tt and 229 s at slow. Cause: a halving
+  takes one bit from a run that also holds the comparator's decision time. Fix: a StrongARM
+  decides later by tau ln(distance) as its input nears the threshold (tau 42 ps at tt and 55 ps
+  at slow, from 1 uV to 30 mV), so a secant on sign x exp(-t/tau) sets each run, and the bracket
+  still moves on the decisions alone and closes at 40 uV. The thresholds deck now runs 38 to 41
+  transients (28 s at tt, 46 s at slow, 31 s in sample 1) and threshold_error 39 to 41 (74 s at
+  tt, 75 s at slow), and no threshold moved by more than 19 uV at tt, slow or sample 1. A fixed
+  tau of 43 ps took 104 runs at slow, more than the halvings, so tau is fitted to comparator 1's
+  runs and used for the other six.
+* **The thresholds deck printed thresholds from comparators that never decided.** With the
+  quantizer's clock tied low, the output latches stay at their metastable operating point and
+  read as random decisions, and the deck printed thresholds 1, 4 and 7 beside its errors for the
+  others. Fix: a comparator whose StrongARM does not part at either end of its bracket is an
+  error, and the test of the deck's known input shift holds a case without a clock.
+* **threshold_error's operating point took 445 iterations a run.** Direct Newton fails in every
+  run, and gmin stepping then finds the point. Nodesets on the reference outputs let Newton
+  converge in 45 iterations, but in sample 1 they left comparator 2's output latch held where
+  gmin stepping leaves it metastable, so they were dropped. Fix: noopiter skips the failing
+  attempt (344 iterations) and reaches the same point at tt, slow and sample 1.
+* **Each run of the comparator decks went on for nanoseconds after the decision.** The
+  thresholds decks ran to 5 ns, whose implicit step limit is 100 ps, and every comparator has
+  decided by 1.5 ns at slow. Fix: they stop at 3 ns with the 100 ps limit given, so the steps of
+  their step study are kept. cmp_offset likewise stops 5 ns after its edge instead of 12; its
+  offset read the same at tt, slow and sample 1, in about 10 s a sample instead of 17.
+* **The output-range sweep took 42 of the loop deck's 44 s at tt.** Every point of the DC sweep
+  needs gmin stepping (about 390 iterations), at reltol 1e-3 as at 1e-6, with the servo's
+  transconductance, capacitor and resistor scaled by 1000, and even with nothing swept; nodesets
+  on every node let the operating point converge in 6 iterations. Cause not found. Fix: a 0.1 V
+  sweep finds each end of the range and 10 mV windows read the centre and the two ends on the
+  old grid (108 points instead of 401), and a window that misses is swept again from the centre.
+  int1_loop and int2_loop read the same ranges (1.27 and 1.27 V at tt, 1.20 and 1.18 V at slow)
+  and the same GBW, phase margins and DC gains; int1_loop took 17 s at tt.
+* **The ELD deck simulated 1 us of a circuit at its operating point at a 0.1 ns step.** Its
+  eleventh edge read 4.2086 ns at tt after a 1 us start, a 100 ns start and none, and 7.0973 ns
+  at slow after 1 us and none. Fix: the clock starts at once, and the delay is read at the
+  seventh edge, 3 ps below the eleventh at tt and slow (4.2056 and 7.0945 ns), since it still
+  creeps up by half its remaining distance every 100 ns; the run ends 25 ns after the edge
+  instead of 70. It took 75 s at slow against 312 s. The model's run reads its fifth edge as
+  before, with the clock started at once and the toggle started high, which gives that edge the
+  same codes: 4.0849 ns at tt and 6.8029 ns at slow, as with its old 50 ns start.
+* **The model's ELD is the other transition.** The model's edge steps y from -0.5 to +0.5, the
+  sign-off deck's from +0.5 to -0.5, and they read 4.085 and 4.209 ns at tt and 6.803 and
+  7.097 ns at slow, not the 0.02 to 0.05 ns apart that the deck's comment said. Not changed: the
+  model keeps its figure.
+* **The ELD depends on the step limit.** With the clock started at 100 ns the eleventh edge read
+  4.2086 ns at a 0.1 ns limit, 4.147 ns at 0.2 ns, and 4.153 and 4.152 ns at 0.25 ns and 1 ns
+  with the loop's solver settings (gear, chgtol 1e-15). The 0.1 ns figure is not shown to have
+  converged: no run at 0.05 ns was made.
+* **dac_step held a 20 ps step through 460 ns.** Fix: gear at trtol 1 with a 50 ps limit, 70 s
+  at tt and 76 s at slow against 219 s and 240 s. The lowest unit drain moved by 0.5 mV at tt and
+  0.2 mV at slow, delay and settling by 0.06 ns at most, and the glitches and the ELD node's
+  common-mode peak read 3 to 10 % lower (main-DAC glitch 28.1 against 28.9 fC at tt, 32.1
+  against 35.6 fC at slow). Gear at 20 ps read within 2 % of the trapezoidal run, and the
+  trapezoidal run at 50 ps rang past its 1 % settling band (7.2 ns against 2.3 ns).

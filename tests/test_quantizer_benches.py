@@ -1,4 +1,4 @@
-"""Known answers of the offset and ladder headroom benches, from test copies of their decks."""
+"""Known answers of the offset, threshold and ladder headroom benches, from test copies of their decks."""
 
 import pytest
 from benchsim import ROOT, simulate
@@ -106,3 +106,24 @@ def test_threshold_error_picks_the_worst_signed_threshold(tmp_path):
     assert bottom["threshold_error_mv"] == pytest.approx(-10, abs=2)
     assert top["threshold_error_mv"] == pytest.approx(10, abs=2)
     assert "threshold_error_mv" not in figures["error_no_clock"]
+
+
+def test_thresholds_follow_a_known_input_shift(tmp_path):
+    """5 mV in series with the quantizer's YP raises all seven thresholds by 5 mV, in series with YN
+    lowers them, and a quantizer with no clock prints no threshold."""
+    def shifted(side):
+        return edited("thresholds.sp", f"rnode{side} y{side}_drive y{side} 2.43k",
+                      f"rnode{side} y{side}_drive y{side}_shifted 2.43k\nvshift y{side}_shifted y{side} 5m")
+    figures = simulate(tmp_path, {
+        "thresholds_yp_low": shifted("p"),
+        "thresholds_yn_low": shifted("n"),
+        "thresholds_no_clock": edited("thresholds.sp", "xq vdd 0 clkb ", "xq vdd 0 0 "),
+    })
+
+    raised, lowered = figures["thresholds_yp_low"], figures["thresholds_yn_low"]
+    for k in range(1, 8):
+        name = f"threshold_{k}_mv"
+        assert raised[name] == pytest.approx(400 / 7 * (k - 4) + 5, abs=2)
+        assert lowered[name] == pytest.approx(400 / 7 * (k - 4) - 5, abs=2)
+        assert raised[name] - lowered[name] == pytest.approx(10.0, abs=0.1)
+    assert not [name for name in figures["thresholds_no_clock"] if name.startswith("threshold")]
