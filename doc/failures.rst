@@ -432,7 +432,10 @@ the machine, so CPU seconds scatter by some 20 %.
   transients (28 s at tt, 46 s at slow, 31 s in sample 1) and threshold_error 39 to 41 (74 s at
   tt, 75 s at slow), and no threshold moved by more than 19 uV at tt, slow or sample 1. A fixed
   tau of 43 ps took 104 runs at slow, more than the halvings, so tau is fitted to comparator 1's
-  runs and used for the other six.
+  runs and used for the other six. At fast (tau 34 ps) the thresholds deck takes 56 runs, its
+  secant closing from one side; doubling the aim past the secant's point each time the same end
+  moved cut that to 52 but raised tt and slow to 44, so it was left out. The old decks were not
+  run at fast, so the fast thresholds are not compared.
 * **The thresholds deck printed thresholds from comparators that never decided.** With the
   quantizer's clock tied low, the output latches stay at their metastable operating point and
   read as random decisions, and the deck printed thresholds 1, 4 and 7 beside its errors for the
@@ -470,8 +473,9 @@ the machine, so CPU seconds scatter by some 20 %.
   model keeps its figure.
 * **The ELD depends on the step limit.** With the clock started at 100 ns the eleventh edge read
   4.2086 ns at a 0.1 ns limit, 4.147 ns at 0.2 ns, and 4.153 and 4.152 ns at 0.25 ns and 1 ns
-  with the loop's solver settings (gear, chgtol 1e-15). The 0.1 ns figure is not shown to have
-  converged: no run at 0.05 ns was made.
+  with the loop's solver settings (gear, chgtol 1e-15). The deck's seventh edge reads 4.2056 ns
+  at 0.1 ns and 4.1885 ns at 0.05 ns at tt, so the 0.1 ns figure is within 17 ps but not shown
+  to have converged. Not changed: the deck keeps its 0.1 ns limit.
 * **dac_step held a 20 ps step through 460 ns.** Fix: gear at trtol 1 with a 50 ps limit, 70 s
   at tt and 76 s at slow against 219 s and 240 s. The lowest unit drain moved by 0.5 mV at tt and
   0.2 mV at slow, delay and settling by 0.06 ns at most, and the glitches and the ELD node's
