@@ -419,8 +419,9 @@ Block decks
 
 The figures in this section come from the schematic. Each deck ran as the model runs it (signoff's
 header at the corner, and mismatch sample 1 where named), once from the decks of 8b82cb9 and once
-from those of this section's commits, one ngspice run a core while the other workers' runs shared
-the machine, so CPU seconds scatter by some 20 %.
+from those of this section's commits, one ngspice run a core while other runs shared the
+machine, so CPU seconds scatter by some 20 %. The model bench at tt took 374 CPU s before and
+138 s after (signoff sim, schematic).
 
 * **The thresholds decks spent most runs on their last halvings.** The thresholds deck ran 87
   transients (8 shared bracket ends, then 11 or 12 halvings a comparator down to 40 uV), 84 s at
