@@ -24,6 +24,15 @@ def clipping(positive, negative):
     return "\n".join(line for line in text.splitlines() if not line.startswith(("icms", "icmc"))) + "\n"
 
 
+def window_missed(limit):
+    """The clipping deck with its upper 10 mV window moved 0.5 V towards the centre, so that it ends
+    below the half-gain point."""
+    text = clipping(limit, limit)
+    end = "let upper_end = -2 + 0.1*upper\n"
+    assert text.count(end) == 1
+    return text.replace(end, "let upper_end = -2 + 0.1*upper - 0.5\n")
+
+
 def test_range_is_the_half_gain_point_of_the_smaller_side(tmp_path):
     figures = simulate(tmp_path, {
         "range_one_volt": clipping(1.0, 1.0),
@@ -31,9 +40,12 @@ def test_range_is_the_half_gain_point_of_the_smaller_side(tmp_path):
         "range_positive_smaller": clipping(0.8, 1.2),
         "range_negative_smaller": clipping(1.2, 0.8),
         "range_beyond_sweep": clipping(4.0, 4.0),
+        "range_window_missed": window_missed(1.0),
     })
     assert figures["range_one_volt"]["output_range_v"] == pytest.approx(0.7071, abs=0.015)
     assert figures["range_two_volts"]["output_range_v"] == pytest.approx(1.4142, abs=0.015)
     assert figures["range_positive_smaller"]["output_range_v"] == pytest.approx(0.5657, abs=0.015)
     assert figures["range_negative_smaller"]["output_range_v"] == pytest.approx(0.5657, abs=0.015)
     assert "output_range_v" not in figures["range_beyond_sweep"]
+    # a 10 mV window that ends below the half-gain point is swept again from the centre
+    assert figures["range_window_missed"]["output_range_v"] == pytest.approx(0.7071, abs=0.015)
