@@ -1,0 +1,154 @@
+"""Counts the devices that each block of the modulator puts into a loop simulation.
+
+The netlists are the ones a loop bench loads: the cells file that signoff writes into a run
+folder (leaf cells, the extracted array and the kit's standard cells) and the hand-written
+levels in spice/. Every instance counts once, whatever its multiplier, because the simulator
+evaluates it once. The extracted array brings its dummies and its wiring capacitance.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+TOP = "dsm"
+LEVELS = ["spice/dsm.spice", "spice/integrator.spice", "spice/dac.spice", "spice/quantizer.spice"]
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    # quoted and braced parameter values hold spaces
+    return [re.sub(r"'[^']*'|\{[^}]*\}", "0", line) for line in lines]
+
+
+def subcircuits(texts):
+    """Name to body lines of every .subckt; a name defined twice keeps its first body, as ngspice does."""
+    found = {}
+    current = None
+    for text in texts:
+        for line in logical_lines(text):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                if current is not None:
+                    raise NetlistError(f".subckt {words[1]} opens inside {current[0]}")
+                current = (words[1].lower(), [])
+            elif keyword == ".ends":
+                if current is None:
+                    raise NetlistError(".ends with no .subckt open")
+                found.setdefault(current[0], current[1])
+                current = None
+            elif current is not None:
+                current[1].append(words)
+    if current is not None:
+        raise NetlistError(f".subckt {current[0]} is never closed")
+    return found
+
+
+def instance_of(words, cells):
+    """The subcircuit that an X line places, or None for a kit device (a model, not a subckt)."""
+    names = [word.lower() for word in words[1:] if "=" not in word]
+    if not names:
+        raise NetlistError(f"{words[0]} names nothing")
+    if names[-1] in cells:
+        return names[-1]
+    if names[-1].startswith("sky130_fd_pr__"):
+        return None
+    raise NetlistError(f"{words[0]} places {names[-1]!r}, which is neither a cell nor a kit device")
+
+
+def kind_of(words):
+    """transistor, resistor or capacitor, for a kit device or a primitive line."""
+    letter = words[0][0].lower()
+    if letter == "x":
+        model = [word.lower() for word in words[1:] if "=" not in word][-1]
+        for part, kind in (("fet", "transistors"), ("res", "resistors"), ("cap", "capacitors")):
+            if part in model:
+                return kind
+        raise NetlistError(f"{words[0]}: kit device {model} of no known kind")
+    return {"m": "transistors", "r": "resistors", "c": "capacitors"}.get(letter) or _unknown(words)
+
+
+def _unknown(words):
+    raise NetlistError(f"{words[0]} is not a device this count knows")
+
+
+KINDS = ("transistors", "resistors", "capacitors")
+
+
+def count(name, cells, memo=None):
+    """Devices of each kind in cell name, through every level below it."""
+    memo = {} if memo is None else memo
+    if name in memo:
+        return memo[name]
+    if name not in cells:
+        raise NetlistError(f"no subcircuit {name}")
+    total = dict.fromkeys(KINDS, 0)
+    for words in cells[name]:
+        if words[0].startswith("."):
+            continue
+        inner = instance_of(words, cells) if words[0][0].lower() == "x" else None
+        if inner is None:
+            total[kind_of(words)] += 1
+        else:
+            for kind, number in count(inner, cells, memo).items():
+                total[kind] += number
+    memo[name] = total
+    return total
+
+
+def blocks(cells, top=TOP):
+    """(instance, cell or kit model, devices of each kind) for each instance in the top cell."""
+    if top not in cells:
+        raise NetlistError(f"no subcircuit {top}")
+    rows = []
+    for words in cells[top]:
+        if words[0].startswith("."):
+            continue
+        inner = instance_of(words, cells) if words[0][0].lower() == "x" else None
+        if inner is None:
+            single = dict.fromkeys(KINDS, 0)
+            single[kind_of(words)] = 1
+            rows.append((words[0], words[0] if words[0][0].lower() != "x" else
+                         [word for word in words[1:] if "=" not in word][-1], single))
+        else:
+            rows.append((words[0], inner, count(inner, cells)))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", help="cells.spice of a loop bench's run folder")
+    arguments = parser.parse_args(argv)
+    root = Path(__file__).resolve().parents[1]
+    texts = [Path(arguments.cells).read_text()] + [(root / level).read_text() for level in LEVELS]
+    cells = subcircuits(texts)
+    rows = blocks(cells)
+    loose = [row for row in rows if row[0] == row[1]]
+    if loose:
+        wiring = {kind: sum(row[2][kind] for row in loose) for kind in KINDS}
+        rows = [row for row in rows if row[0] != row[1]] + [("-", "top-level wiring", wiring)]
+    print("| Instance | Cell | " + " | ".join(kind.capitalize() for kind in KINDS) + " |")
+    print("|---|---|" + "---|" * len(KINDS))
+    for instance, cell, devices in rows:
+        print(f"| {instance} | {cell} | " + " | ".join(str(devices[kind]) for kind in KINDS) + " |")
+    print(f"| all | {TOP} | " + " | ".join(str(sum(row[2][kind] for row in rows)) for kind in KINDS) + " |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
