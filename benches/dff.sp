@@ -1,6 +1,7 @@
 dff: retime flip-flop alone, clock-to-output, setup time and output glitches
 
-* clock through a kit buffer, as CLKD reaches the flops; rising source edges at 10 ns + k 50 ns
+* clock through a kit buffer whose output stage is as wide as the clock generator's CLKD driver;
+* rising source edges at 10 ns + k 50 ns
 vsupply vdd 0 {vdd}
 vclock clk_source 0 pulse(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
 rclock clk_source clk_drive 50

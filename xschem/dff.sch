@@ -8,7 +8,7 @@ C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=CLK}
 T {Retime flip-flop, rising edge} -400 -480 0 0 0.3 0.3 {}
-T {Each storage node carries a MIM capacitor of about 5 fF, so that it holds more than ngspice's default chgtol of 10 fC and the step control follows every edge.} -400 -440 0 0 0.2 0.2 {}
+T {Each storage node and CLKN carries a MIM capacitor of about 5 fF, so that it holds more than ngspice's default chgtol of 10 fC and the step control follows every edge.} -400 -440 0 0 0.2 0.2 {}
 T {local inverted clock} -360 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -90 0 0 {name=MCP L=0.15 W=0.84 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -90 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -25,6 +25,11 @@ N -340 -45 -340 0 {}
 N -340 0 -320 0 {}
 C {devices/lab_pin.sym} -340 -45 0 0 {name=l5 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} -280 -45 0 1 {name=l6 sig_type=std_logic lab=CLKN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 0 0 0 {name=CCN model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 30 0 0 {name=l59 sig_type=std_logic lab=VSS}
+T {about 5 fF, as the storage nodes: the four gates alone hold too little charge} -180 -10 0 0 0.2 0.2 {}
+N -280 -45 -200 -45 {}
+N -200 -45 -200 -30 {}
 T {master, transparent while CLK is low} 0 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -150 0 0 {name=MI1P1 L=0.15 W=0.84 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -150 0 1 {name=l7 sig_type=std_logic lab=VDD}

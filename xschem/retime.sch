@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 0 160 0 1 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} -90 90 0 0 {name=l3 lab=CLKD}
 C {devices/lab_pin.sym} -90 110 0 0 {name=l4 lab=D1}
 C {devices/lab_pin.sym} 90 90 0 1 {name=l5 lab=T1}
-T {own flop: 5 fF storage nodes keep the default chgtol exact; T drives two DAC switch drivers} 110 110 0 0 0.2 0.2 {}
+T {own flop: 5 fF on its storage nodes and CLKN keep the default chgtol exact; T drives two DAC switch drivers} 110 110 0 0 0.2 0.2 {}
 C {xschem/dff.sym} 0 260 0 0 {name=x2}
 C {devices/lab_pin.sym} 0 200 0 1 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 0 320 0 1 {name=l7 lab=VSS}
