@@ -1,6 +1,6 @@
 * Solver settings of every loop bench, from the convergence study (doc/convergence.rst).
-* The retime flops' storage nodes hold more than 10 fC, yet at the default chgtol the step still
-* crossed CLKD's edge together with a retimed bit in the dc bench's 200 cycles. chgtol 1e-15
-* agreed with the reference and was clean there, 1.3 times cheaper than 1e-16.
-.option method=gear klu chgtol=1e-15
+* chgtol stays at ngspice's default (1e-14 C) only because every clock node that switches at
+* CLKD's edge carries about 5 fF of MIM capacitance. Without it the step crossed CLKD's edge and
+* a retimed bit together (doc/failures.rst, Clock path), so keep the capacitors with this setting.
+.option method=gear klu
 .param print_step=0.5n max_step=1n

@@ -31,27 +31,28 @@ AGREEMENT_PCT = 0.2
 # name: (solver line, print step and step limit of the transient); ngspice also limits the
 # step to the print step
 SETTINGS = {
-    "gear_chgtol_1e-16": (".option method=gear klu chgtol=1e-16", "0.5n", "1n"),
     "gear_chgtol_1e-15": (".option method=gear klu chgtol=1e-15", "0.5n", "1n"),
-    "gear_chgtol_1e-14": (".option method=gear klu chgtol=1e-14", "0.5n", "1n"),
-    "gear_chgtol_1e-15_2n": (".option method=gear klu chgtol=1e-15", "2n", "2n"),
-    "gear_chgtol_1e-14_2n": (".option method=gear klu chgtol=1e-14", "2n", "2n"),
+    "gear_default_chgtol": (".option method=gear klu", "0.5n", "1n"),
+    "gear_default_chgtol_2n": (".option method=gear klu", "2n", "2n"),
     "reference": (".option method=gear klu reltol=1e-4 chgtol=1e-17", "0.1n", "0.1n"),
 }
 REFERENCE = "reference"
 
-# Settings that agreed in the window but showed decision errors in a loop bench's longer run.
-# The dc bench logs are under build/signoff of that run; each entry names the run.
-REJECTED = {
-    "gear_chgtol_1e-14": "dc bench at tt, input 0, 200 cycles (circuit of f52c0b3): 4 decision errors, "
-                         "T4 crossing 14 to 28 ps ahead of CLKD's interpolated edge, in the same time step",
-    "gear_chgtol_1e-14_2n": "dc bench at tt, input 0, 200 cycles (circuit of f52c0b3): 3 decision errors, "
-                            "T4 crossing 22 to 27 ps ahead of CLKD's interpolated edge, in the same time step",
-}
+# Settings that agreed in the window but showed decision errors in a loop bench's longer run
+REJECTED = {}
 # What benches/solver.spice holds, and why, where that differs from the cheapest agreeing setting
-ADOPTED = ("gear_chgtol_1e-15", "it also read no decision error in the dc bench's 200 cycles at tt and "
-           "input 0 (circuit of f52c0b3), which the 2 ns variant has not been run through, and the two "
-           "settings at the default chgtol failed that run")
+ADOPTED = ("gear_default_chgtol", "it also read no decision error in the dc bench's 200 cycles at tt, "
+           "slow and fast (Long runs), which the 2 ns variant has not been run through")
+
+# The dc deck's own window (200 cycles after 5 settling ones) at the default chgtol, through
+# signoff sim with a copy of benches/solver.spice that leaves chgtol out, one run alone on a core.
+# (setting, corner, input, CPU s, time points, decision errors, run)
+LONG_RUNS = [
+    ("gear_default_chgtol", "tt", 0.0, 836, 33852, 14, "circuit of 8b82cb9, kit cells before CLKD, no capacitor on CLKN"),
+    ("gear_default_chgtol", "tt", 0.0, 861, 38582, 0, "circuit of df31987"),
+    ("gear_default_chgtol", "slow", -0.5, 920, 35709, 0, "circuit of df31987"),
+    ("gear_default_chgtol", "fast", 0.5, 987, 36361, 0, "circuit of df31987"),
+]
 CORNERS = ("tt", "slow")
 INPUTS = (0.0, -0.5)
 
@@ -259,6 +260,19 @@ def report(points, path, command):
                   f"     - {p.cpu_s:.0f}", f"     - {p.startup_s:.0f}", f"     - {per_cycle(p):.2f}",
                   f"     - {p.points}",
                   f"     - {against:+.3f}" if p.setting != REFERENCE else "     - "]
+    if LONG_RUNS:
+        lines += ["", "Long runs", "---------", "",
+                  "A decision error can be rare enough to miss the study's window, so a setting is adopted "
+                  "only after the dc bench's 200 cycles after 5 settling ones. Each run is one ``signoff sim`` "
+                  "of the dc deck with a copy of ``benches/solver.spice`` that holds the setting, on a core "
+                  "of its own with other work beside it. CPU seconds are ngspice's count for the whole run "
+                  "(212.5 clocked cycles and the start-up).",
+                  "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Setting", "     - Corner", "     - Input", "     - CPU s", "     - Time points",
+                  "     - Errors", "     - Run"]
+        for setting, corner, vin, cpu_s, time_points, errors, run in LONG_RUNS:
+            lines += [f"   * - {setting}", f"     - {corner}", f"     - {vin:+.1f}", f"     - {cpu_s:.0f}",
+                      f"     - {time_points}", f"     - {errors}", f"     - {run}"]
     lines += ["", "Verdict", "-------", ""]
     states, choice = verdict(points)
     for setting, (bad, total, cpu) in states.items():

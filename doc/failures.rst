@@ -413,3 +413,25 @@ Cost of CI
   CLKB's crossing, inside the comparators' kickback, which the tone comparison no longer uses.
   The offset row's samples at tt spread by 1.2 mV (sigma), so the 0.6 mV error is within its
   margin, but the estimate is not proven for quantizer-side offsets.
+
+Clock path
+----------
+
+* **At the default chgtol the step still crossed CLKD's edge and a retimed bit together.** With
+  our own flop (5 fF on each storage node) and the kit's inv_1 and clkbuf_2 between the delay RC
+  and CLKD, the dc deck's 200 cycles at tt and input 0 with a copy of ``benches/solver.spice``
+  that leaves chgtol at its default read 14 decision errors (schematic of 8b82cb9, 836 CPU s,
+  33,852 time points). Each was a late change: T4 crossed 50 to 77 ps ahead of CLKD's
+  interpolated rising edge, which no flop can do. Cause: the clock path held too little charge
+  for the step control to notice its edges. The kit cells carry no junction areas and their
+  nodes hold about 1 fC, and the flop's own inverted clock (CLKN) about 3 fF. Fix: the kit
+  inverter and buffer became three inverters drawn from kit transistors in ``clkgen.sch``, sized
+  as the cells they replace, each output with a 1.6 x 1.6 um MIM capacitor (about 5 fF), and the
+  flop's CLKN carries the same capacitor. The same run then read no decision error (schematic
+  of df31987, 861 CPU s, 38,582 time points), and so did slow at -0.5 and fast at +0.5 (see
+  doc/convergence.rst). The clock timing hardly moved. In the ``clk_delay`` bench (schematic)
+  CLK to CLKD went from 3.50, 5.97 and 2.57 ns to 3.49, 5.78 and 2.56 ns at tt, slow and fast,
+  and the retime's setup margin from 2.91, 5.16 and 2.11 ns to 2.91, 4.98 and 2.10 ns. We put
+  the earlier edge at slow down to the squarer's PMOS, now of standard threshold where the kit
+  cell's was high-threshold, but did not check it apart. The ELD row reads 4.28, 7.11 and 3.12 ns
+  against 4.21, 7.10 and 3.11 before.

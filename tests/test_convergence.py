@@ -58,3 +58,14 @@ def test_a_log_without_both_reports_fails():
 def test_a_setting_rejected_by_a_longer_run_never_agrees():
     assert verdict(points(), rejected={"cheap": "decision errors in 200 cycles"})[1] == "dear"
     assert verdict(points(), rejected={})[1] == "cheap"
+
+
+def test_the_record_lists_the_long_runs(tmp_path, monkeypatch):
+    from ctdsm import convergence
+
+    monkeypatch.setattr(convergence, "LONG_RUNS", [("cheap", "slow", -0.5, 920.4, 35709, 3, "circuit of abc")])
+    convergence.report(points(), tmp_path / "record.rst", "test")
+    text = (tmp_path / "record.rst").read_text()
+    assert "Long runs" in text
+    for cell in ("     - slow", "     - -0.5", "     - 920", "     - 35709", "     - 3", "     - circuit of abc"):
+        assert cell + "\n" in text.split("Long runs")[1]
