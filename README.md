@@ -80,12 +80,16 @@ before the comparators gained their preamplifiers. The kit's
 flip-flops held about 1 fC on their internal nodes, under ngspice's default chgtol of 1e-14 C,
 so the solver stepped over the delayed clock's edge and stored codes that no comparator had
 decided, and only chgtol 1e-16 was clean. The retime is now our own flip-flop with 5 fF on each
-storage node. Every candidate of the study then agreed with the reference within 0.2 % of full
-scale with no decision error, but a 200-cycle dc run at tt at the default chgtol still showed
-3 to 4 decision errors (a retimed bit crossing in the same time step as the clock's edge), so
-the loop benches run gear at chgtol 1e-15. At tt, alone on a core, a clocked cycle costs
-5.4 to 5.6 CPU seconds at that setting, against 7.2 at 1e-16 and 3.6 to 3.9 at the default, and
-the start-up before the clock about 30 CPU seconds.
+storage node. A 200-cycle dc run at tt at the default chgtol still showed decision errors (a
+retimed bit crossing in the same time step as the clock's edge), because the clock path's kit
+cells and the flop's inverted clock held too little charge. The inverters that drive CLKD are
+now drawn from kit transistors, and they and the flop's inverted clock carry about 5 fF of MIM
+capacitance each (doc/failures.rst, Clock path). Since then the 200-cycle dc runs at the default
+chgtol read no decision error at tt, slow and fast, and the study's candidates agree with the
+reference within 0.1 % of full scale, so the loop benches run gear at the default chgtol with a
+1 ns step limit. In the study on the circuit of df31987 a clocked cycle costs 3.6 to 4.5 CPU
+seconds at that setting against 4.7 to 5.3 at chgtol 1e-15, and the 200-cycle dc runs 861 to
+987 CPU seconds in all.
 
 The CI run of 70b2cde on a clean clone, with nothing else on this 8-core machine, took
 5,064 s of wall time (84 minutes) and 579 CPU minutes (`/usr/bin/time` on `.ci/run`): 5 minutes
@@ -109,9 +113,9 @@ of its own, so this is close to its CPU time), read from the run folders of that
 | every other bench | | | 14 | |
 
 The loop benches (dc, tone, offset, power) take 364 of the 552 minutes, so the next halving must
-come from them. The study's runs at the default chgtol cost 3.0 to 3.9 CPU seconds a clocked
-cycle, and their decision errors came from the clock path, whose kit cells and flip-flop clock
-nodes still hold only a few femtocoulombs (doc/failures.rst). The eight dc runs that start first
+come from them. The table is of chgtol 1e-15, and the loop benches now run at the default
+chgtol, which the convergence study puts at 0.7 to 0.9 times the CPU a clocked cycle. No CI
+run has been made at the new setting. The eight dc runs that start first
 end at 22 to 25 minutes, so the ninth and the tone wait for them; the order is the locked rows'.
 
 ## How it was designed
