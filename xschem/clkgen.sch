@@ -91,4 +91,5 @@ N 1620 205 1700 205 {}
 N 1700 205 1700 235 {}
 N 1700 205 1800 205 {}
 C {devices/lab_pin.sym} 1800 205 0 1 {name=l115 lab=CLKD}
-C {devices/lab_pin.sym} 760 205 0 0 {name=l116 lab=DRC}
+N 600 220 600 205 {}
+N 600 205 760 205 {}
