@@ -41,17 +41,21 @@ REFERENCE = "reference"
 # Settings that agreed in the window but showed decision errors in a loop bench's longer run
 REJECTED = {}
 # What benches/solver.spice holds, and why, where that differs from the cheapest agreeing setting
-ADOPTED = ("gear_default_chgtol", "it also read no decision error in the dc bench's 200 cycles at tt, "
-           "slow and fast (Long runs), which the 2 ns variant has not been run through")
+ADOPTED = ("gear_default_chgtol", "the 2 ns variant cost only 8 % less CPU over the three long runs (5 % "
+           "more at tt, 13 and 14 % less at slow and fast), a difference that other work on the machine can "
+           "make, and the study covers DC inputs alone while the loop benches include a tone")
 
 # The dc deck's own window (200 cycles after 5 settling ones) at the default chgtol, through
-# signoff sim with a copy of benches/solver.spice that leaves chgtol out, one run alone on a core.
+# signoff sim with a copy of benches/solver.spice that holds the setting, each run on a core of its own.
 # (setting, corner, input, CPU s, time points, decision errors, run)
 LONG_RUNS = [
     ("gear_default_chgtol", "tt", 0.0, 836, 33852, 14, "circuit of 8b82cb9, kit cells before CLKD, no capacitor on CLKN"),
     ("gear_default_chgtol", "tt", 0.0, 861, 38582, 0, "circuit of df31987"),
     ("gear_default_chgtol", "slow", -0.5, 920, 35709, 0, "circuit of df31987"),
     ("gear_default_chgtol", "fast", 0.5, 987, 36361, 0, "circuit of df31987"),
+    ("gear_default_chgtol_2n", "tt", 0.0, 902, 34066, 0, "circuit of df31987"),
+    ("gear_default_chgtol_2n", "slow", -0.5, 799, 32354, 0, "circuit of df31987"),
+    ("gear_default_chgtol_2n", "fast", 0.5, 850, 32087, 0, "circuit of df31987"),
 ]
 CORNERS = ("tt", "slow")
 INPUTS = (0.0, -0.5)
