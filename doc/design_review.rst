@@ -202,9 +202,10 @@ made at tt. Five more cases (M1 to M5) were found.
        cycle at tt. CI took 116 minutes on a clean clone.
      - serious
      - A retime flip-flop of our own (``dff``) whose storage nodes carry 5 fF of MIM capacitance,
-       and the solver settings chosen again by the convergence study: chgtol 1e-15 at 5.6 CPU
-       seconds a cycle. The default chgtol agreed over the study's window but not over 200 dc
-       cycles, so the halving is not reached, and CI took 84 minutes.
+       5 fF of MIM capacitance on every clock node that switches at the delayed clock's edge
+       (the flop's inverted clock and our own CLKD inverters), and the solver settings chosen
+       again by the convergence study: the default chgtol at 3.6 to 4.5 CPU seconds a cycle,
+       clean over 200 dc cycles at three corners.
      - ``make convergence`` (doc/convergence.rst), the ``dff`` bench, the decision rows of every
        loop run, and CI's recorded time (README).
    * - M4

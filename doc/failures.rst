@@ -356,6 +356,7 @@ Retime and solver settings
   step as the clock, where the flop needs 0.3 ns. The same run at slow and -0.5 with the 2 ns
   step was clean. The clock nodes still hold little charge (the flop's own CLKN about 3 fF, the
   kit cells of the clock generator about 1 fC), which we suspect lets the step cross the edge.
+  Fixed later by storage charge on the clock path itself (section Clock path).
   Not tried yet: storage capacitance on CLKN and kit-free clock buffers. The loop benches now
   run at chgtol 1e-15, whose 200 dc cycles at tt read no decision error, at 5.6 CPU s a clocked
   cycle in the study against 7.2 at 1e-16 (where the new flop costs as much as the kit's), so
@@ -395,8 +396,10 @@ Cost of CI
   run of fadef64, before the retime and the job count changed. The loop benches (dc, tone, offset, power) take 364 of the 552 minutes
   that the modulator's runs add up to, at chgtol 1e-15. Tried: one simulation a core in place of
   twenty, and the locked rows with the dc runs first (the first eight dc runs end at 22 to 25
-  minutes, and the ninth and the tone start only then). Not fixed: the clock path's charge,
-  which keeps the loop benches off the default chgtol (see Retime and solver settings).
+  minutes, and the ninth and the tone start only then). The fix came in three parts: the
+  clock path's storage charge, which puts the loop benches on the default chgtol (section Clock
+  path), cheaper block decks (section Block decks), and the README's cost table, which gives the
+  clean-clone CI time that followed.
 * **The preamplifiers' delay is outside the excess loop delay row.** The ELD deck measures from
   the CLK pin to the main DAC's current, 7.10 ns at slow in the CI run of 70b2cde, and the
   preamplifiers delay the node by another 0.50 ns (AC run at slow, group delay at 10 MHz) before
