@@ -62,14 +62,16 @@ model: netlists layout
 curves: model
 	$(PYTHON) -m ctdsm.curves build/signoff/dsm.sim.model/spec/model/tt doc/sndr_tt.png doc/ntf_box.png
 
-pytest: layout
+pytest: netlists layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # the whole test set: unit tests, then sign-off of every configuration, then what is still open
-test: pytest signoff
+# The unit tests run beside the sign-off, which keeps every core busy for most of an hour.
+test:
+	@$(MAKE) --no-print-directory -j2 pytest signoff
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
