@@ -69,9 +69,7 @@ signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # the whole test set: unit tests, then sign-off of every configuration, then what is still open
-# The unit tests run beside the sign-off, which keeps every core busy for most of an hour.
-test:
-	@$(MAKE) --no-print-directory -j2 pytest signoff
+test: pytest signoff
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 

@@ -224,7 +224,7 @@ Other targets, none of which CI runs:
 |---|---|
 | `make coefficients` | Repeats the coefficient search (a few minutes) |
 | `make sizes` | Prints the circuit values derived from the coefficient file |
-| `make convergence` | The solver-setting study of the loop benches, doc/convergence.rst (about an hour on 8 cores) |
+| `make convergence` | The solver-setting study of the loop benches, doc/convergence.rst (about 40 minutes on three cores) |
 | `make crossings` | Each block's shortest benches at the crossings of the ranges, the error model at the two RC extremes, and a coefficient search over the box that holds them, doc/crossings.rst |
 | `make offset-check` | Known offsets planted in the transistor loop and read back, doc/offset_check.rst |
 | `make layout`, `make picture` | The main DAC array's GDS in build/layout, and doc/dac_array.png |
