@@ -559,3 +559,22 @@ Clock path
   the earlier edge at slow down to the squarer's PMOS, now of standard threshold where the kit
   cell's was high-threshold, but did not check it apart. The ELD row reads 4.28, 7.11 and 3.12 ns
   against 4.21, 7.10 and 3.11 before.
+* **The tone bench lost its harness's inverter.** The harness loads each output bit with a kit
+  inv_1, and the tone bench, which runs as a command with its own list of cells, got that cell
+  only through the clock generator. Once the clock generator's inverters were our own, its loop
+  run stopped at "unknown subckt", and the clean-clone CI of d2151b7 failed its four tone rows.
+  Fix: the tone bench lists the kit inverter itself.
+
+Cost of CI, second part
+-----------------------
+
+* **The sign-off under make's job server ran one simulation at a time.** To hide the unit tests'
+  four minutes, ``make test`` ran them and the sign-off as two jobs of ``make -j2``. The sign-off
+  then took its slots from make's job server and ran a single ngspice at a time, so its first
+  27 minutes held only two dc runs. Fix: the unit tests run first again.
+* **Mismatch samples drawn anew.** The clock generator's new devices come before the comparators
+  in the netlist, so every mismatch sample draws new values for the blocks after it. In the CI
+  run of d2151b7 the comparator offset sigma read 3.34 mV (4.03 mV in the CI run of 70b2cde),
+  and the worst of five model samples read 59.57, 58.91 and 59.34 dB at tt, slow and fast
+  (61.31, 60.56 and 61.45 dB), under the 60 dB stretch row and over the 57 dB row. The samples
+  are other draws of the same distribution, not a change in the circuit's spread.
