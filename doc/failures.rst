@@ -576,5 +576,6 @@ Cost of CI, second part
   in the netlist, so every mismatch sample draws new values for the blocks after it. In the CI
   run of d2151b7 the comparator offset sigma read 3.34 mV (4.03 mV in the CI run of 70b2cde),
   and the worst of five model samples read 59.57, 58.91 and 59.34 dB at tt, slow and fast
-  (61.31, 60.56 and 61.45 dB), under the 60 dB stretch row and over the 57 dB row. The samples
-  are other draws of the same distribution, not a change in the circuit's spread.
+  (61.31, 60.56 and 61.45 dB), under the 60 dB stretch row and over the 57 dB row. The
+  comparators and DACs did not change, so we read these as other draws of the same spread. No
+  run with the old draws was made to confirm it.
