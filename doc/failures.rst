@@ -579,3 +579,10 @@ Cost of CI, second part
   (61.31, 60.56 and 61.45 dB), under the 60 dB stretch row and over the 57 dB row. The
   comparators and DACs did not change, so we read these as other draws of the same spread. No
   run with the old draws was made to confirm it.
+
+* **The replay missed its bar after the clock path changed.** The replay read -22.00 dB on the
+  waveforms of 70b2cde (schematic, tt). In the CI run of 3e8260d, with the clock path's storage
+  charge and the default chgtol, it read -14.40 dB against the -18 dB bar, while the rms
+  comparison read +0.05 dB and the tone had no decision error. Cause not found. The model still
+  leaves out the DAC step's lag and the integrators' closed-loop delays found above. The row stands
+  in signoff/pending with its figure.
