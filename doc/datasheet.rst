@@ -11,7 +11,7 @@ Parameters
 ----------
 
 Unless a row says otherwise, a figure is from the run of ``signoff run signoff/dsm.toml`` that
-``make test`` makes (the CI run of a clean clone of commit 70b2cde), on the schematic of every
+``make test`` makes (the CI run of a clean clone of commit 3e8260d), on the schematic of every
 block except the main DAC's unit array, which is the extracted layout (capacitance only). The
 corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast
 (ff, 1.98 V, 85 C, resistors and capacitors low).
@@ -28,29 +28,29 @@ same corner and sample; every other row is from transistors.
      - fast
      - Bench
    * - Peak SNDR in 625 kHz, worst of the box's corners and the measured point (dB, limit 57), model
-     - 61.31 (64.16)
-     - 60.56 (62.89)
-     - 61.45 (63.31)
+     - 59.57 (63.24)
+     - 58.91 (63.67)
+     - 59.34 (62.97)
      - model, worst of five samples (no mismatch)
    * - S-figure over the declared box at the measured GBW and delay (limit 1), model
      - 1.131
-     - 1.102
+     - 1.101
      - 1.026
      - model
    * - Model against transistors, quantizer-input rms of the -6 dBFS tone (dB, limit ±1.5)
-     - +0.10 (model -8.74, transistors -8.85)
+     - +0.05 (model -8.79, transistors -8.84)
      -
      -
      - tone
    * - Replay of the transistors' codes and input through the model's loop filter, restarted from their state every 32 cycles, rms of the y difference against rms of y - u (dB, own limit -18)
-     - -22.00 (recomputed from this run's waveforms)
+     - -14.40 (unmet, pending)
      -
      -
      - tone
    * - DC code error at -0.5, 0, +0.5 of full scale (%, limit ±1)
-     - 0.57, 0.00, -0.57
      - 0.43, 0.00, -0.57
-     - 0.57, 0.00, -0.57
+     - 0.43, 0.00, -0.57
+     - 0.57, 0.00, -0.71
      - dc, 200 cycles
    * - Decision errors in the dc runs (limit 0)
      - 0, 0, 0
@@ -68,7 +68,7 @@ same corner and sample; every other row is from transistors.
      - 
      - tone
    * - Input offset, 30 samples, mean ± 3 sigma (mV, limit ±5)
-     - -0.14 ± 3.59
+     - -0.52 ± 3.18
      - 
      - 
      - offset
@@ -128,9 +128,9 @@ same corner and sample; every other row is from transistors.
      - 744 / -0.02
      - headroom
    * - Excess loop delay, CLK to DAC current at 50 % (ns)
-     - 4.21
-     - 7.10
-     - 3.11
+     - 4.27
+     - 7.11
+     - 3.12
      - eld
    * - Summing node time constant (ns)
      - 0.68
@@ -138,9 +138,9 @@ same corner and sample; every other row is from transistors.
      - 0.59
      - node_tau
    * - Worst threshold error, no mismatch, real summer and ELD DAC on the node (mV, own limit ±5.7)
-     - +0.19
-     - +1.25
-     - +1.09
+     - -0.19
+     - +1.26
+     - +1.08
      - threshold_error
    * - Lowest unit drain during a DAC update (mV, limit 300)
      - 407
@@ -153,7 +153,7 @@ same corner and sample; every other row is from transistors.
      - 0.114
      - dac_match
    * - Comparator offset sigma at the summing node, 30 samples (mV)
-     - 4.03
+     - 3.34
      - 
      - 
      - cmp_offset
@@ -183,8 +183,8 @@ same corner and sample; every other row is from transistors.
      -
      - flow
 
-The peak SNDR row holds in every one of the fifteen mismatch samples, and the worst, slow sample
-5, reads 60.56 dB, so the stretch row of 60 dB is met too. The stretch S of 1.2 is missed at
+The peak SNDR row holds in every one of the fifteen mismatch samples. The worst, slow sample 2,
+reads 58.91 dB, so the stretch row of 60 dB is missed in four samples. The stretch S of 1.2 is missed at
 every corner (1.03 at fast).
 
 Curves
@@ -492,9 +492,9 @@ summer and the ELD DAC on the node, driven from the input and the two integrator
      - fast
    * - Worst threshold error, signed (mV, limit ±5.7)
      - threshold_error
-     - +0.19
-     - +1.25
-     - +1.09
+     - -0.19
+     - +1.26
+     - +1.08
    * - Summing node time constant (ns, limit 1)
      - node_tau
      - 0.68
@@ -502,7 +502,7 @@ summer and the ELD DAC on the node, driven from the input and the two integrator
      - 0.59
    * - Comparator offset sigma, 30 samples (mV, limit 5.71)
      - cmp_offset
-     - 4.03
+     - 3.34
      -
      -
    * - Decision time at 1 mV from CLKB (ns)

@@ -24,33 +24,34 @@ Figures marked model come from the error model, with block parameters that its o
 simulated at the same corner and mismatch sample; all others are from transistors: the
 schematic of every block, with the main DAC's unit array as its extracted layout (capacitance
 only). They come from the `signoff run` of each configuration that `make test` makes, here the
-CI run (`.ci/run`) of a clean clone of commit 70b2cde on 2026-12-21, at tt (1.8 V, 27 C), slow
+CI run (`.ci/run`) of a clean clone of commit 3e8260d on 2026-12-22, at tt (1.8 V, 27 C), slow
 (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low). Only
-`SIGNOFF PASS` is signed off, and that run ended in `SIGNOFF PASS` for both configurations with
-`signoff/pending` empty.
+`SIGNOFF PASS` is signed off. That run ended in `SIGNOFF FAIL` for the modulator, whose one
+failed row, the replay, now stands in `signoff/pending`, and the drawn array's configuration did
+not run after it (its last run, in the CI of 70b2cde, passed).
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
-| Peak SNDR, worst of five samples (no mismatch), model | >= 57 dB | 61.31 (64.16) | 60.56 (62.89) | 61.45 (63.31) | met |
-| S-figure at the measured GBW and delay, model | >= 1 | 1.131 | 1.102 | 1.026 | met |
-| Model against transistors, quantizer-input rms of the -6 dBFS tone | ±1.5 dB | +0.10 | | | met |
-| Replay of the transistors' codes, model against transistors (own row) | <= -18 dB | -22.00 (recomputed from this run's waveforms) | | | met |
-| DC code error at -0.5, 0, +0.5 of full scale | ±1 % FS | 0.57, 0.00, -0.57 | 0.43, 0.00, -0.57 | 0.57, 0.00, -0.57 | met |
+| Peak SNDR, worst of five samples (no mismatch), model | >= 57 dB | 59.57 (63.24) | 58.91 (63.67) | 59.34 (62.97) | met |
+| S-figure at the measured GBW and delay, model | >= 1 | 1.131 | 1.101 | 1.026 | met |
+| Model against transistors, quantizer-input rms of the -6 dBFS tone | ±1.5 dB | +0.05 | | | met |
+| Replay of the transistors' codes, model against transistors (own row) | <= -18 dB | -14.40 | | | unmet (pending) |
+| DC code error at -0.5, 0, +0.5 of full scale | ±1 % FS | 0.43, 0.00, -0.57 | 0.43, 0.00, -0.57 | 0.57, 0.00, -0.71 | met |
 | Decision errors in the dc runs | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | Longest end-code run, -6 dBFS tone | <= 2 cycles | 0 (no decision error) | | | met |
-| Input offset, 30 samples, mean ± 3 sigma | ±5 mV | -0.14 ± 3.59 mV (no decision error) | | | met |
+| Input offset, 30 samples, mean ± 3 sigma | ±5 mV | -0.52 ± 3.18 mV (no decision error) | | | met |
 | Power | <= 5 mW | 2.24 mW | 1.44 mW | 3.24 mW | met |
 | First op-amp GBW / PM at its load | >= 60 MHz / 60 deg | | 86.6 / 71.3 | | met at slow |
 | DAC unit sigma, 30 samples, extracted array | <= 0.25 % | 0.130 % | 0.157 % | 0.114 % | met |
 | Output logic: testbench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met |
 | Output logic, routed: setup / hold slack (ns) and violations | >= 0, 0 | slow Liberty 35.37 / 0.89, fast Liberty 39.34 / 0.28, 0 violations | | | met |
-| Worst threshold error, no mismatch (own row) | ±5.7 mV | +0.19 | +1.25 | +1.09 | met |
+| Worst threshold error, no mismatch (own row) | ±5.7 mV | -0.19 | +1.26 | +1.08 | met |
 | Ready after power-up (own row) | <= 2 us | 1.13 | 1.65 | 0.95 | met |
-| Excess loop delay (own row) | 2.5 to 7.5 ns | 4.21 | 7.10 | 3.11 | met |
+| Excess loop delay (own row) | 2.5 to 7.5 ns | 4.27 | 7.11 | 3.12 | met |
 | Summing node time constant (own row) | <= 1 ns | 0.68 | 0.76 | 0.59 | met |
 | VCM against VDD/2 in the running loop (own row) | ±10 mV | -2.3 | 0.6 | -5.4 | met |
 | Ladder cascode margin / centre (own rows) | >= 100 mV / ±3 mV | 600 / -0.14 | 345 / -0.24 | 744 / -0.02 | met |
-| Comparator offset sigma at the node, 30 samples (own row) | <= 5.71 mV | 4.03 mV | | | met |
+| Comparator offset sigma at the node, 30 samples (own row) | <= 5.71 mV | 3.34 mV | | | met |
 | First op-amp offset sigma, 30 samples (own row) | <= 0.8 mV | 0.77 mV | | | met |
 
 Every other row of `signoff/dsm.toml` (stability of each loop, start-up, tail margins, node
@@ -58,7 +59,7 @@ common mode, the DAC unit drain during updates) is met at all three corners, and
 four planted faults is caught (`int2_sink_undersized` by a tail margin, `delay_cap_oversized`
 by the S-figure, `code_by_priority_encoder` by the logic testbench, and `sref_line_on_unit7` in
 the drawn array's configuration); the datasheet lists them. Of the stretch rows, the peak SNDR
-of 60 dB is met in all fifteen samples and the S of 1.2 is missed at every corner.
+of 60 dB is missed in four of the fifteen samples (58.91 dB at worst) and the S of 1.2 at every corner.
 
 The excess loop delay row measures from the CLK pin to the main DAC's current. The
 comparators' preamplifiers add about 0.41 ns (tt) to 0.50 ns (slow) of group delay ahead of the
@@ -91,32 +92,52 @@ reference within 0.1 % of full scale, so the loop benches run gear at the defaul
 seconds at that setting against 4.7 to 5.3 at chgtol 1e-15, and the 200-cycle dc runs 861 to
 987 CPU seconds in all.
 
-The CI run of 70b2cde on a clean clone, with nothing else on this 8-core machine, took
-5,064 s of wall time (84 minutes) and 579 CPU minutes (`/usr/bin/time` on `.ci/run`): 5 minutes
-of unit tests, 70 minutes for the modulator's rows, 8.5 minutes for its planted faults and under
-a minute for the drawn array. That is under the landing's two hours, but over the 60 minutes
-that CI should take. `make signoff` runs one simulation a core. The table gives each bench's
+The CI run of 3e8260d on a clean clone, with nothing else on this 8-core machine, took
+3,524 s of wall time (59 minutes) and 409 CPU minutes (`/usr/bin/time` on `.ci/run`): 4 minutes
+of unit tests, 50 minutes for the modulator's rows and 4.4 minutes for its planted faults. The
+drawn array's configuration did not run, because the modulator's failed its replay row (it
+takes under a minute). `make signoff` runs one simulation a core. The table gives each bench's
 share of the modulator's rows, in minutes of wall time summed over its runs (each run had a core
 of its own, so this is close to its CPU time), read from the run folders of that CI run:
 
 | Bench | Runs | Clocked cycles a run | Minutes in all | Started, finished (minutes into the sign-off) |
 |---|---|---|---|---|
-| dc | 9 (three inputs at three corners) | 212.5 | 214 | 0, 45 |
-| tone (transistors, block decks and model) | 1 at tt | 140.5 | 21 | 23, 44 |
-| model (block decks, then 8192-cycle model runs) | 3 corners, and 5 mismatch samples at each | none | 118 | 23, 47 |
-| offset | 30 mismatch samples at tt | 26.5 | 114 | 43, 60 |
-| power | 3 | 30.5 | 15 | 58, 68 |
-| eld (0.1 ns step limit) | 3 | | 18 | 63, 70 |
-| threshold_error | 3 | | 14 | 61, 67 |
-| dac_step | 3 | | 12 | 66, 70 |
-| cmp_offset | 30 mismatch samples at tt | | 12 | 60, 62 |
-| every other bench | | | 14 | |
+| dc | 9 (three inputs at three corners) | 212.5 | 174 | 0, 35 |
+| tone (transistors, block decks and model) | 1 at tt | 140.5 | 17 | 19, 35 |
+| model (block decks, then 8192-cycle model runs) | 3 corners, and 5 mismatch samples at each | none | 66 | 19, 33 |
+| offset | 30 mismatch samples at tt | 26.5 | 96 | 30, 46 |
+| power | 3 | 30.5 | 10 | 43, 50 |
+| cmp_offset | 30 mismatch samples at tt | | 7 | 45, 46 |
+| threshold_error, eld, dac_step | 3 each | | 15 | 46, 50 |
+| every other bench | | | 8 | |
 
-The loop benches (dc, tone, offset, power) take 364 of the 552 minutes, so the next halving must
-come from them. The table is of chgtol 1e-15, and the loop benches now run at the default
-chgtol, which the convergence study puts at 0.7 to 0.9 times the CPU a clocked cycle. No CI
-run has been made at the new setting. The eight dc runs that start first
-end at 22 to 25 minutes, so the ninth and the tone wait for them; the order is the locked rows'.
+The rows' wall time is set by their CPU: the runs add up to 396 minutes, about 50 minutes on
+eight cores. Eight loop runs side by side cost each about 1.3 times their CPU alone. The loop
+benches (dc, tone, offset, power) take 297 of the 396 minutes.
+
+`python3 -m ctdsm.devices CELLS` counts the devices that each block puts into a loop run, from a
+loop bench's cells file (here the dc run at tt of the CI run of 3e8260d):
+
+| Instance | Cell | Transistors | Resistors | Capacitors |
+|---|---|---|---|---|
+| xbias | bias | 11 | 6 | 2 |
+| xiref | iref | 31 | 17 | 1 |
+| xboost | dac_boost | 25 | 0 | 0 |
+| xint1 | int1 | 27 | 46 | 10 |
+| xint2 | int2 | 30 | 38 | 10 |
+| xsum | summer | 0 | 8 | 0 |
+| xdac | main_dac | 185 | 14 | 118 |
+| xeld | eld_dac | 127 | 9 | 2 |
+| xclk | clkgen | 50 | 2 | 4 |
+| xq | quantizer | 209 | 45 | 10 |
+| xrt | retime | 168 | 0 | 35 |
+| - | top-level wiring | 0 | 0 | 8 |
+| all | dsm | 863 | 185 | 200 |
+
+The two DACs' switches and drivers hold 240 of the 863 transistors (dac_switch 113, eld_dac 127),
+the comparators 203 with their preamplifiers, and the retime 168. Of the extracted unit array's
+72 transistors, 40 are dummies with every terminal on VSS, which the simulator evaluates like any
+other.
 
 ## How it was designed
 
