@@ -59,35 +59,49 @@ def subcircuits(texts):
     return found
 
 
-def instance_of(words, cells):
-    """The subcircuit that an X line places, or None for a kit device (a model, not a subckt)."""
+KINDS = ("transistors", "resistors", "capacitors")
+PRIMITIVES = {"m": "transistors", "r": "resistors", "c": "capacitors"}
+
+
+def model_of(words):
+    """The last name on an X line that is not a parameter: the subckt or kit model it places."""
     names = [word.lower() for word in words[1:] if "=" not in word]
     if not names:
         raise NetlistError(f"{words[0]} names nothing")
-    if names[-1] in cells:
-        return names[-1]
-    if names[-1].startswith("sky130_fd_pr__"):
+    return names[-1]
+
+
+def instance_of(words, cells):
+    """The subcircuit that an X line places, or None for a kit device (a model, not a subckt)."""
+    model = model_of(words)
+    if model in cells:
+        return model
+    if model.startswith("sky130_fd_pr__"):
         return None
-    raise NetlistError(f"{words[0]} places {names[-1]!r}, which is neither a cell nor a kit device")
+    raise NetlistError(f"{words[0]} places {model!r}, which is neither a cell nor a kit device")
 
 
 def kind_of(words):
-    """transistor, resistor or capacitor, for a kit device or a primitive line."""
-    letter = words[0][0].lower()
-    if letter == "x":
-        model = [word.lower() for word in words[1:] if "=" not in word][-1]
+    """transistors, resistors or capacitors, for a kit device or a primitive line."""
+    if words[0][0].lower() == "x":
+        model = model_of(words)
         for part, kind in (("fet", "transistors"), ("res", "resistors"), ("cap", "capacitors")):
             if part in model:
                 return kind
         raise NetlistError(f"{words[0]}: kit device {model} of no known kind")
-    return {"m": "transistors", "r": "resistors", "c": "capacitors"}.get(letter) or _unknown(words)
+    if words[0][0].lower() not in PRIMITIVES:
+        raise NetlistError(f"{words[0]} is not a device this count knows")
+    return PRIMITIVES[words[0][0].lower()]
 
 
-def _unknown(words):
-    raise NetlistError(f"{words[0]} is not a device this count knows")
-
-
-KINDS = ("transistors", "resistors", "capacitors")
+def line_count(words, cells, memo):
+    """(cell placed or None, devices of each kind) for one line of a subckt."""
+    inner = instance_of(words, cells) if words[0][0].lower() == "x" else None
+    if inner is not None:
+        return inner, count(inner, cells, memo)
+    single = dict.fromkeys(KINDS, 0)
+    single[kind_of(words)] = 1
+    return None, single
 
 
 def count(name, cells, memo=None):
@@ -99,34 +113,27 @@ def count(name, cells, memo=None):
         raise NetlistError(f"no subcircuit {name}")
     total = dict.fromkeys(KINDS, 0)
     for words in cells[name]:
-        if words[0].startswith("."):
-            continue
-        inner = instance_of(words, cells) if words[0][0].lower() == "x" else None
-        if inner is None:
-            total[kind_of(words)] += 1
-        else:
-            for kind, number in count(inner, cells, memo).items():
+        if not words[0].startswith("."):
+            for kind, number in line_count(words, cells, memo)[1].items():
                 total[kind] += number
     memo[name] = total
     return total
 
 
 def blocks(cells, top=TOP):
-    """(instance, cell or kit model, devices of each kind) for each instance in the top cell."""
+    """(instance, cell or kit model, devices of each kind) for each instance in the top cell; a
+    primitive line names itself."""
     if top not in cells:
         raise NetlistError(f"no subcircuit {top}")
+    memo = {}
     rows = []
     for words in cells[top]:
         if words[0].startswith("."):
             continue
-        inner = instance_of(words, cells) if words[0][0].lower() == "x" else None
+        inner, devices = line_count(words, cells, memo)
         if inner is None:
-            single = dict.fromkeys(KINDS, 0)
-            single[kind_of(words)] = 1
-            rows.append((words[0], words[0] if words[0][0].lower() != "x" else
-                         [word for word in words[1:] if "=" not in word][-1], single))
-        else:
-            rows.append((words[0], inner, count(inner, cells)))
+            inner = model_of(words) if words[0][0].lower() == "x" else words[0]
+        rows.append((words[0], inner, devices))
     return rows
 
 
