@@ -45,8 +45,11 @@ rnoden yn_drive yn 2.43k
 vclock clk_source 0 pulse(0 {vdd} {t_clock} 0.2n 0.2n 24.8n 50n)
 rclock clk_source clk 50
 
-* the run ends 15 ns after the measured edge, twice the delay's limit
-.tran 0.1n {t_edge + 25n}
+* The next edge sees y step back, so eld_next_ns is the delay of the other direction of the
+* code. The run ends 15 ns after it, twice the delay's limit.
+.tran 0.1n {t_edge + 75n}
 .meas tran delay trig v(clk) val={vdd/2} td={t_edge} rise=1 targ par('(i(vmeterp)-i(vmetern))*1e6') val=0 td={t_edge} cross=1
 .meas tran eld_ns param='delay*1e9'
+.meas tran next trig v(clk) val={vdd/2} td={t_edge + 50n} rise=1 targ par('(i(vmeterp)-i(vmetern))*1e6') val=0 td={t_edge + 50n} cross=1
+.meas tran eld_next_ns param='next*1e9'
 .end

@@ -21,7 +21,8 @@ DECKS = {
     "dac_units": ("benches/dac_units.sp", {}),
     "int1_loop": ("benches/int1_loop.sp", {}),
     "int2_loop": ("benches/int2_loop.sp", {}),
-    # a short run of the ELD bench, read at its fifth edge; the toggle started high makes the edges
+    # a short run of the ELD bench, read at its fifth edge (the code rises) and its sixth (it
+    # falls); the toggle started high makes the edges
     # see the codes that a clock started at 50 ns saw
     "eld": ("benches/eld.sp", {"t_edge": "0.19u", "toggle": "-1"}),
     "noise": ("benches/noise.sp", {}),
@@ -49,7 +50,8 @@ class Circuit:
     gbw_hz: tuple = (math.inf, math.inf)  # each op-amp's gain-bandwidth product at its load
     pole_hz: tuple = (math.inf, math.inf) # each integrator's loop crossover, beta GBW
     dc_gain: tuple = (math.inf, math.inf) # each op-amp's loaded DC gain, V/V
-    delay_ts: float = design.NOMINAL_DELAY
+    delay_ts: float = design.NOMINAL_DELAY  # main DAC's step after a rising code, in Ts
+    fall_delay_ts: float = None           # and after a falling one; None takes delay_ts
     dac_units: tuple = (1.0,) * LEVELS    # main-DAC units over VREF/R_ref
     thresholds: tuple = (0.0,) * LEVELS   # threshold errors, lowest first, full-scale units
     noise_fs: float = 0.0                 # in-band input-referred noise rms, full-scale units
@@ -148,7 +150,7 @@ def circuit_of(found, table):
                                          "dc_gain_db", "output_range_v")
     gbw2, pole2, gain2, range2 = require(found.get("int2_loop", {}), "int2_loop", "opamp_gbw_mhz", "gbw_mhz",
                                          "dc_gain_db", "output_range_v")
-    (eld_ns,) = require(found.get("eld", {}), "eld", "eld_ns")
+    eld_ns, eld_fall_ns = require(found.get("eld", {}), "eld", "eld_ns", "eld_next_ns")
 
     # a unit against the current that the input resistor carries at full scale, VREF/(3.5 R1)
     units = require(found.get("dac_units", {}), "dac_units", *(f"unit_{k}_ua" for k in range(1, 8)))
@@ -165,6 +167,7 @@ def circuit_of(found, table):
         pole_hz=(pole1 * 1e6, pole2 * 1e6),
         dc_gain=(10 ** (gain1 / 20), 10 ** (gain2 / 20)),
         delay_ts=eld_ns * 1e-9 * table["design"]["sample_rate_hz"],
+        fall_delay_ts=eld_fall_ns * 1e-9 * table["design"]["sample_rate_hz"],
         dac_units=tuple(unit / nominal_ua for unit in units),
         thresholds=tuple(mv / 1e3 / node["node_scale_v"] - level for mv, level in zip(thresholds, ideal)),
         noise_fs=noise_uv * 1e-6 / sizing.FULL_SCALE,

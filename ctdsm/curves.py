@@ -32,6 +32,7 @@ def circuit_of_run(figures):
             pole_hz=tuple(value * 1e6 for value in pair("pole_int{}_mhz")),
             dc_gain=tuple(10 ** (value / 20) for value in pair("dc_gain_int{}_db")),
             delay_ts=figures["eld_ns"] * 1e-9 * design.SAMPLE_RATE_HZ,
+            fall_delay_ts=figures["eld_fall_ns"] * 1e-9 * design.SAMPLE_RATE_HZ,
             dac_units=tuple(figures[f"dac_unit_{k}"] for k in range(1, 8)),
             thresholds=tuple(figures[f"threshold_error_{k}_mv"] / figures["node_scale_mv"] for k in range(1, 8)),
             noise_fs=figures["noise_uv"] * 1e-6 / sizing.FULL_SCALE,

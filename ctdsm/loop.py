@@ -28,6 +28,7 @@ class Loop:
     a: tuple = None
     b: float = 0.0
     tau: float = 0.0
+    tau_fall: float = None   # delay of a falling code; None takes tau
     tp: float = 0.0          # or one pole time for each integrator
     leak: tuple = None       # each integrator's loss rate in 1/Ts: w' = in - leak w
 
@@ -43,7 +44,9 @@ class Loop:
             object.__setattr__(self, "leak", (0.0,) * len(self.c))
         if len(self.leak) != len(self.c):
             raise ValueError("one leak rate for each integrator")
-        if not 0.0 <= self.tau < 1.0:
+        if self.tau_fall is None:
+            object.__setattr__(self, "tau_fall", self.tau)
+        if not (0.0 <= self.tau < 1.0 and 0.0 <= self.tau_fall < 1.0):
             raise ValueError("the loop delay must lie within one sampling period")
 
     @property
@@ -118,6 +121,8 @@ class SampledLoop:
 
 
 def sample(loop):
+    """The loop at its sampling instants. A linear loop has one delay, so the DAC steps at tau
+    whichever way the code moves; the time-domain runs take tau_fall for a falling code."""
     a, _, bv, cx = state_space(loop)
     size = a.shape[0]
     phi = expm(a)

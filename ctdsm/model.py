@@ -81,7 +81,7 @@ def loop_of(nominal, circuit):
                 d=nominal.d if circuit.d is None else circuit.d,
                 a=nominal.a if circuit.a is None else circuit.a,
                 b=nominal.b if circuit.b is None else circuit.b,
-                tau=circuit.delay_ts, tp=poles, leak=leak)
+                tau=circuit.delay_ts, tau_fall=circuit.fall_delay_ts, tp=poles, leak=leak)
 
 
 def pole_time(pole_hz):
@@ -101,7 +101,15 @@ class BoxRc(Axis):
 
 class BoxDelay(Axis):
     def apply(self, circuit, delta):
-        return replace(circuit, delay_ts=circuit.delay_ts * (1.0 + self.spread * delta))
+        return with_delay(circuit, circuit.delay_ts * (1.0 + self.spread * delta))
+
+
+def with_delay(circuit, delay_ts):
+    """The circuit with its DAC delay moved to delay_ts, a falling code's step as far behind a
+    rising one's as measured."""
+    if circuit.fall_delay_ts is None:
+        return replace(circuit, delay_ts=delay_ts)
+    return replace(circuit, delay_ts=delay_ts, fall_delay_ts=circuit.fall_delay_ts - circuit.delay_ts + delay_ts)
 
 
 class BoxPole(Axis):
@@ -127,7 +135,7 @@ class CircuitRequirements:
 
 def box_centre(circuit, delay_ts=design.NOMINAL_DELAY):
     """The circuit moved to the centre of the declared box, keeping its measured GBW and DC gain."""
-    return replace(circuit, rc_ratio=(1.0, 1.0), delay_ts=delay_ts)
+    return with_delay(replace(circuit, rc_ratio=(1.0, 1.0)), delay_ts)
 
 
 def s_figure(nominal, circuit, delay_ts=None):
@@ -230,6 +238,7 @@ def parameter_lines(nominal, circuit):
     lines.append(f"d_node = {loop.d:.5f}")
     lines += [f"eld_unit_{k + 1} = {unit:.5f}" for k, unit in enumerate(circuit.eld_units)]
     lines.append(f"eld_ns = {circuit.delay_ts * nominal.ts * 1e9:.4f}")
+    lines.append(f"eld_fall_ns = {loop.tau_fall * nominal.ts * 1e9:.4f}")
     units = np.asarray(circuit.dac_units)
     lines.append(f"dac_gain = {units.mean():.5f}")
     lines.append(f"dac_unit_spread_pct = {100 * units.std(ddof=1) / units.mean():.4f}")

@@ -30,6 +30,16 @@ def levels_of(weights=None):
     return np.array([(np.sum(units[:count]) - np.sum(units[count:])) / LEVELS for count in range(LEVELS + 1)])
 
 
+def dac_drives(a, bv, loop):
+    """{direction: (late, early)}: the drive of the state over a cycle by this cycle's code from
+    the DAC's step to Ts, and by the last code up to the step. A rising code steps at tau and a
+    falling one at tau_fall. An unchanged code drives alike either way."""
+    drives = {}
+    for name, tau in (("rise", loop.tau), ("fall", loop.tau_fall)):
+        drives[name] = (_held_input(a, bv, tau, 1.0), expm(a * (1.0 - tau)) @ _held_input(a, bv, 0.0, tau))
+    return drives
+
+
 def tone_drive(a, bu, omega, start=0.0):
     """Complex drive of the state by exp(j omega t) from start to the next sampling instant.
 
@@ -55,8 +65,7 @@ def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=N
     a, bu, bv, cx = state_space(loop)
     size = a.shape[0]
     phi = expm(a)
-    late = _held_input(a, bv, loop.tau, 1.0)
-    early = expm(a * (1.0 - loop.tau)) @ _held_input(a, bv, 0.0, loop.tau)
+    drives = dac_drives(a, bv, loop)
     held_u = _held_input(a, bu, 0.0, 1.0)
     omega = 2.0 * np.pi * frequency
     tone = tone_drive(a, bu, omega) if amplitude else np.zeros(size, dtype=complex)
@@ -65,9 +74,11 @@ def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=N
 
     # the cycle of the release integrates only from the release on
     if release > 0.0:
-        first_late = _held_input(a, bv, max(loop.tau, release), 1.0)
-        first_early = (expm(a * (1.0 - loop.tau)) @ _held_input(a, bv, release, loop.tau)
-                       if release < loop.tau else np.zeros(size))
+        first_late = {name: _held_input(a, bv, max(tau, release), 1.0)
+                      for name, tau in (("rise", loop.tau), ("fall", loop.tau_fall))}
+        first_early = {name: (expm(a * (1.0 - tau)) @ _held_input(a, bv, release, tau)
+                              if release < tau else np.zeros(size))
+                       for name, tau in (("rise", loop.tau), ("fall", loop.tau_fall))}
         first_held_u = _held_input(a, bu, release, 1.0)
         first_tone = tone_drive(a, bu, omega, release) if amplitude else np.zeros(size, dtype=complex)
 
@@ -81,7 +92,7 @@ def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=N
         drive = drive + amplitude * np.imag(rotation[:, None] * tone)
 
     state = np.zeros(size)
-    previous_dac, previous_direct = 0.0, 0.0
+    previous_dac, previous_direct, previous_count = 0.0, 0.0, None
     v, y, ones = (np.zeros(cycles) for _ in range(3))
     x = np.zeros((cycles, size))
     for n in range(cycles):
@@ -90,15 +101,18 @@ def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=N
         ones[n] = count
         v[n] = (2 * count - LEVELS) / LEVELS
         x[n] = state
+        direction = "fall" if previous_count is not None and count < previous_count else "rise"
         if n < hold:
             pass
         elif n == hold and release > 0.0:
-            state = first_late * dac_levels[count] + first_early * previous_dac + level[n] * first_held_u
+            state = (first_late[direction] * dac_levels[count] + first_early[direction] * previous_dac
+                     + level[n] * first_held_u)
             if amplitude:
                 state = state + amplitude * np.imag(rotation[n] * first_tone)
         else:
+            late, early = drives[direction]
             state = phi @ state + late * dac_levels[count] + early * previous_dac + drive[n]
-        previous_dac, previous_direct = dac_levels[count], direct_levels[count]
+        previous_dac, previous_direct, previous_count = dac_levels[count], direct_levels[count], count
     return v, y, x, ones
 
 
@@ -143,8 +157,7 @@ def replay(loop, ones, u, start, previous, weights=None, eld_weights=None):
     if state.shape != (size,):
         raise ValueError(f"the loop's state has {size} entries")
     phi = expm(a)
-    late = _held_input(a, bv, loop.tau, 1.0)
-    early = expm(a * (1.0 - loop.tau)) @ _held_input(a, bv, 0.0, loop.tau)
+    drives = dac_drives(a, bv, loop)
     dac_levels, direct_levels = levels_of(weights), levels_of(eld_weights)
 
     # a linear piece of input over [0, h]: the drive of its start value and of its rise
@@ -165,6 +178,7 @@ def replay(loop, ones, u, start, previous, weights=None, eld_weights=None):
     previous = int(previous)
     for n, count in enumerate(ones.astype(int)):
         y[n] = cx @ state - loop.d * direct_levels[previous] + loop.b * u[n, 0]
+        late, early = drives["fall" if count < previous else "rise"]
         state = phi @ state + late * dac_levels[count] + early * dac_levels[previous] + drive[n]
         previous = count
     return y

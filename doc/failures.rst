@@ -583,6 +583,21 @@ Cost of CI, second part
 * **The replay missed its bar after the clock path changed.** The replay read -22.00 dB on the
   waveforms of 70b2cde (schematic, tt). In the CI run of 3e8260d, with the clock path's storage
   charge and the default chgtol, it read -14.40 dB against the -18 dB bar, while the rms
-  comparison read +0.05 dB and the tone had no decision error. Cause not found. The model still
-  leaves out the DAC step's lag and the integrators' closed-loop delays found above. The row stands
-  in signoff/pending with its figure.
+  comparison read +0.05 dB and the tone had no decision error. The model's parameters were the
+  same in both runs within 0.011 ns, so the change sat in the transistors' waveforms. A
+  regression of the first integrator's cycle-by-cycle error (the model's one-cycle step from
+  the transistors' state against their next state) on the codes found a term in the size of
+  each code change, alike for both directions, 1.6 times larger than on the old waveforms. That
+  is the mark of a DAC that steps later for one direction of the code than for the other, and
+  the model had one delay for both. Replayed with the falling code's step moved and the rising
+  one's kept, the CI waveforms read best (-24.06 dB) with the falling step 0.15 ns later. The
+  ELD deck at its sixth edge, where the code falls, reads 4.258 ns at tt against 4.074 ns at the
+  fifth, where it rises (same netlist, schematic). Fix: the model's ELD run prints both edges,
+  and the model steps the main DAC at ``eld_ns`` when the code rises and at ``eld_fall_ns``
+  when it falls (the linear analyses keep the rising delay, and the declared box keeps the
+  measured lag as it moves the delay). The tone bench at tt (``signoff sim`` at the commit of
+  this entry, schematic) then read -22.63 dB, model_agreement +0.20 dB and no decision error.
+  The lag's cause is not found or cut. The same regression reads it as about 0.12 ns on the
+  old waveforms and 0.18 ns on the new, so it grew with the clock path's change, and the path
+  from CLKD through the retime flip-flops and the DAC drivers is the suspect. In the model the lag costs little: the worst of five peak SNDR samples at
+  tt reads 59.75 dB against 59.57 dB in the CI run of 3e8260d.

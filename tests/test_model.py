@@ -114,6 +114,23 @@ def test_box_corners_move_each_axis():
     assert low.gbw_hz == pytest.approx((80e6, 64e6)) and low.pole_hz == pytest.approx((40e6, 32e6))
 
 
+def test_box_keeps_the_measured_lag_of_a_falling_code():
+    circuit = model.Circuit(gbw_hz=(100e6, 80e6), pole_hz=(50e6, 40e6), delay_ts=0.08, fall_delay_ts=0.0837)
+    corners = model.box_corners(circuit)
+    for name in ("rc- eld- pole-", "rc+ eld+ pole+"):
+        assert corners[name].fall_delay_ts - corners[name].delay_ts == pytest.approx(0.0037)
+    assert corners["rc+ eld+ pole+"].delay_ts == pytest.approx(design.NOMINAL_DELAY * 1.5)
+    assert model.loop_of(NOMINAL, circuit).tau_fall == pytest.approx(0.0837)
+    assert model.loop_of(NOMINAL, model.Circuit(delay_ts=0.08)).tau_fall == pytest.approx(0.08)
+
+
+def test_reader_needs_the_delay_of_both_code_directions():
+    found = figures_of_a_typical_run()
+    found["eld"] = {"eld_ns": 4.0}
+    with pytest.raises(blocks.BlockError, match="eld_next_ns"):
+        blocks.circuit_of(found, TABLE)
+
+
 def test_s_figure_at_the_design_pole_reproduces_the_search():
     # without the gain loss the 60 MHz design pole gives the coefficient file's S
     circuit = model.Circuit(gbw_hz=(math.inf, math.inf), pole_hz=(60e6, 60e6))
@@ -168,7 +185,7 @@ def figures_of_a_typical_run():
         "rc": {"r1_kohm": 20.0, "c1_pf": 1.6566, "rg_kohm": 1972.1, "r2_kohm": 80.0, "c2_pf": 0.5544},
         "int1_loop": {"opamp_gbw_mhz": 200.0, "gbw_mhz": 105.0, "dc_gain_db": 60.0, "output_range_v": 1.27},
         "int2_loop": {"opamp_gbw_mhz": 140.0, "gbw_mhz": 64.0, "dc_gain_db": 59.0, "output_range_v": 1.18},
-        "eld": {"eld_ns": 4.0},
+        "eld": {"eld_ns": 4.0, "eld_next_ns": 4.2},
         "dac_units": {f"unit_{k}_ua": 0.5 / (3.5 * 20e3) * 1e6 * (1 + 0.001 * k) for k in range(1, 8)},
         "thresholds": {f"threshold_{k}_mv": (k - 4) * 57.142857 + (2.0 if k == 7 else 0.0) for k in range(1, 8)},
         "noise": {"noise_uv": 45.0},
@@ -188,7 +205,7 @@ def summing_node_figures(scale=1.0, eld=(1.0,) * 7):
 
 def test_reader_turns_figures_into_the_circuit():
     circuit = blocks.circuit_of(figures_of_a_typical_run(), TABLE)
-    assert circuit.delay_ts == pytest.approx(4.0 / 50.0)
+    assert circuit.delay_ts == pytest.approx(4.0 / 50.0) and circuit.fall_delay_ts == pytest.approx(4.2 / 50.0)
     assert circuit.gbw_hz == pytest.approx((200e6, 140e6)) and circuit.pole_hz == pytest.approx((105e6, 64e6))
     assert circuit.dc_gain[0] == pytest.approx(1000.0, rel=1e-6)
     assert circuit.dac_units[0] == pytest.approx(1.001) and circuit.dac_units[6] == pytest.approx(1.007)

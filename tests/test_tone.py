@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from ctdsm import coefficients, model, readout, sizing, tone
+from ctdsm.loop import Loop
 from ctdsm.simulate import replay, run, state_of
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,6 +63,30 @@ def test_replay_catches_c1_at_0_9():
 
 def test_replay_catches_d_at_0_9():
     assert replay_error(replace(LOOP, d=0.9 * LOOP.d)) > replay_bar_db()
+
+
+def test_a_late_falling_step_takes_its_charge_from_the_first_integrator():
+    # no resonator, no poles and y = x1: a falling code from 5 to 2 ones that steps 0.01 Ts late
+    # holds the higher level 0.01 Ts longer, so x1 ends c1 x 0.01 x 6/7 lower
+    loop = Loop("second_order", (0.8, 0.9), g=0.0, d=0.0, a=(1.0, 0.0), b=0.0, tau=0.1)
+    late = replace(loop, tau_fall=0.11)
+    u = np.zeros((3, 2))
+    for ones, change in (([5, 2, 2], -0.8 * 0.01 * 6 / 7), ([2, 5, 5], 0.0)):
+        on_time = replay(loop, ones, u, np.zeros(2), ones[0])
+        lagging = replay(late, ones, u, np.zeros(2), ones[0])
+        assert lagging[2] - on_time[2] == pytest.approx(change, abs=1e-12)
+    # the closed loop takes the same step
+    _, y_on, _, ones = run(loop, 64, amplitude=0.5, frequency=1 / 32)
+    _, y_late, _, _ = run(late, 64, amplitude=0.5, frequency=1 / 32)
+    first = int(np.argmax(np.diff(ones) < 0))
+    assert np.allclose(y_late[:first + 2], y_on[:first + 2]) and not np.isclose(y_late[first + 2], y_on[first + 2])
+
+
+def test_replay_catches_a_falling_code_stepping_as_a_rising_one():
+    lagging = replace(LOOP, tau_fall=LOOP.tau + 0.15e-9 * 20e6)
+    ones, y, u, states = model_record(lagging)
+    replayed = tone.segmented_replay(LOOP, ones[1:], u, lambda n: states[n], ones[0])
+    assert tone.replay_error_db(replayed, y, u[:, 0]) > replay_bar_db()
 
 
 def test_segments_restart_from_their_own_state():
