@@ -120,14 +120,21 @@ class SampledLoop:
     open_a: np.ndarray = field(repr=False)
 
 
+def dac_drive(a, bv, tau, start=0.0):
+    """(late, early): the drive of the state from start to Ts by this cycle's code, which the DAC
+    takes from tau on, and by the last code, which it holds up to tau."""
+    late = _held_input(a, bv, max(tau, start), 1.0)
+    early = expm(a * (1.0 - tau)) @ _held_input(a, bv, start, tau) if start < tau else np.zeros(a.shape[0])
+    return late, early
+
+
 def sample(loop):
     """The loop at its sampling instants. A linear loop has one delay, so the DAC steps at tau
     whichever way the code moves; the time-domain runs take tau_fall for a falling code."""
     a, _, bv, cx = state_space(loop)
     size = a.shape[0]
     phi = expm(a)
-    late = _held_input(a, bv, loop.tau, 1.0)              # this cycle's code, from tau to Ts
-    early = expm(a * (1.0 - loop.tau)) @ _held_input(a, bv, 0.0, loop.tau)  # last code, up to tau
+    late, early = dac_drive(a, bv, loop.tau)
     open_a = np.zeros((size + 1, size + 1))
     open_a[:size, :size] = phi
     open_a[:size, size] = early

@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.linalg import expm
 
-from .loop import _held_input, state_space
+from .loop import _held_input, dac_drive, state_space
 
 LEVELS = 7  # 3 bits: v in {+-1/7, +-3/7, +-5/7, +-1}
 
@@ -30,14 +30,10 @@ def levels_of(weights=None):
     return np.array([(np.sum(units[:count]) - np.sum(units[count:])) / LEVELS for count in range(LEVELS + 1)])
 
 
-def dac_drives(a, bv, loop):
-    """{direction: (late, early)}: the drive of the state over a cycle by this cycle's code from
-    the DAC's step to Ts, and by the last code up to the step. A rising code steps at tau and a
-    falling one at tau_fall. An unchanged code drives alike either way."""
-    drives = {}
-    for name, tau in (("rise", loop.tau), ("fall", loop.tau_fall)):
-        drives[name] = (_held_input(a, bv, tau, 1.0), expm(a * (1.0 - tau)) @ _held_input(a, bv, 0.0, tau))
-    return drives
+def dac_drives(a, bv, loop, start=0.0):
+    """{direction: (late, early)} of dac_drive from start to Ts. A rising code steps at tau and a
+    falling one at tau_fall; an unchanged code drives alike either way."""
+    return {"rise": dac_drive(a, bv, loop.tau, start), "fall": dac_drive(a, bv, loop.tau_fall, start)}
 
 
 def tone_drive(a, bu, omega, start=0.0):
@@ -74,11 +70,7 @@ def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=N
 
     # the cycle of the release integrates only from the release on
     if release > 0.0:
-        first_late = {name: _held_input(a, bv, max(tau, release), 1.0)
-                      for name, tau in (("rise", loop.tau), ("fall", loop.tau_fall))}
-        first_early = {name: (expm(a * (1.0 - tau)) @ _held_input(a, bv, release, tau)
-                              if release < tau else np.zeros(size))
-                       for name, tau in (("rise", loop.tau), ("fall", loop.tau_fall))}
+        first_drives = dac_drives(a, bv, loop, release)
         first_held_u = _held_input(a, bu, release, 1.0)
         first_tone = tone_drive(a, bu, omega, release) if amplitude else np.zeros(size, dtype=complex)
 
@@ -105,8 +97,8 @@ def run(loop, cycles, amplitude=0.0, frequency=0.0, dc=0.0, phase=0.0, offsets=N
         if n < hold:
             pass
         elif n == hold and release > 0.0:
-            state = (first_late[direction] * dac_levels[count] + first_early[direction] * previous_dac
-                     + level[n] * first_held_u)
+            late, early = first_drives[direction]
+            state = late * dac_levels[count] + early * previous_dac + level[n] * first_held_u
             if amplitude:
                 state = state + amplitude * np.imag(rotation[n] * first_tone)
         else:
