@@ -2,6 +2,9 @@
 .include ../spice/dsm.spice
 
 .param vin_fs=0 tone_fs=0 tone_hz=195.3125k
+* the input steps from vin_fs to overload_fs of full scale at t_overload and back after
+* overload_s, with 2 ns edges; by default long after every run has ended
+.param overload_fs=0 t_overload=1 overload_s=1u
 * RST falls halfway between two rising clock edges, so every reader agrees on the last edge
 * before the release and on the first one after it
 .param t_clock=1.75u t_release={t_clock + 275n}
@@ -11,13 +14,18 @@
 
 xdut vdd 0 inp inn vcm vref clk rst t1 t2 t3 t4 t5 t6 t7 dsm
 
-* supply ramps in 200 ns through 0.5 ohm
-vsupply vdd_source 0 pwl(0 0 200n {vdd})
+* supply ramps from supply_start to vdd in t_ramp, 200 ns, through 0.5 ohm
+.param t_ramp=200n supply_start=0
+vsupply vdd_source 0 pwl(0 {supply_start} {t_ramp} {vdd})
 rsupply vdd_source vdd 0.5
 
-* input driver follows VCM, 100 ohm per side; u = vin_fs + tone_fs sin(2 pi f t), 1 V full scale
-binp inp_drive 0 v=v(vcm) + 0.5*({vin_fs} + {tone_fs}*sin(2*pi*{tone_hz}*time))
-binn inn_drive 0 v=v(vcm) - 0.5*({vin_fs} + {tone_fs}*sin(2*pi*{tone_hz}*time))
+* input driver follows VCM, 100 ohm per side; u = vin_fs + tone_fs sin(2 pi f t), 1 V full scale,
+* or overload_fs in its place during the overload
+binp inp_drive 0 v=v(vcm) + 0.5*({vin_fs} + {tone_fs}*sin(2*pi*{tone_hz}*time) + ({overload_fs} - {vin_fs})*v(overload))
+binn inn_drive 0 v=v(vcm) - 0.5*({vin_fs} + {tone_fs}*sin(2*pi*{tone_hz}*time) + ({overload_fs} - {vin_fs})*v(overload))
+voverload overload 0 pwl(0 0 {t_overload} 0 {t_overload + 2n} 1 {t_overload + overload_s} 1 {t_overload + overload_s + 2n} 0)
+* a load on the overload node, which KLU needs before a .ic can set it
+roverload overload 0 1k
 rinp inp_drive inp 100
 rinn inn_drive inn 100
 
@@ -30,7 +38,7 @@ vclock clk_source 0 pulse(0 {vdd} {t_clock} 0.2n 0.2n 24.8n 50n)
 rclock clk_source clk 50
 
 * reset held from power-up, released at t_release
-vreset rst_source 0 pwl(0 0 200n {vdd} {t_release} {vdd} {t_release + 1n} 0)
+vreset rst_source 0 pwl(0 {supply_start} {t_ramp} {vdd} {t_release} {vdd} {t_release + 1n} 0)
 rreset rst_source rst 1k
 
 * the ones counter's inputs

@@ -75,14 +75,15 @@ def setting(name):
     return value
 
 
-def deck_text(deck, header, netlist, params=None):
-    """The deck with signoff's header and cells in front, its own includes made absolute and
-    the values of its .param lines replaced where params names them."""
+def deck_text(deck, header, netlist, params=None, includes=()):
+    """The deck with signoff's header, cells and any further files in front, its own includes made
+    absolute and the values of its .param lines replaced where params names them."""
     deck = Path(deck)
     lines = deck.read_text().splitlines()
     if not lines:
         raise BlockError(f"{deck} is empty")
     body = [lines[0], f".include {header}", f".include {netlist}"]
+    body += [f".include {Path(path).resolve()}" for path in includes]
     unused = dict(params or {})
     for line in lines[1:]:
         found = INCLUDE.match(line)
@@ -111,7 +112,7 @@ def parse(log, name="deck"):
     return figures
 
 
-def run_deck(name, folder, deck=None, params=None):
+def run_deck(name, folder, deck=None, params=None, includes=()):
     """Run one deck in folder/name/ and return its figures. ngspice finds signoff's start-up
     file (one thread, the kit's behaviour flags) through SPICE_USERINIT_DIR."""
     setting("SPICE_USERINIT_DIR")
@@ -119,7 +120,8 @@ def run_deck(name, folder, deck=None, params=None):
         deck, params = DECKS[name]
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(deck_text(ROOT / deck, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), params))
+    (work / "run.sp").write_text(deck_text(ROOT / deck, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), params,
+                                           includes))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (work / "run.log").write_text(log)
