@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all netlists coefficients sizes convergence crossings offset-check records logic flow model curves pytest signoff test run layout picture clean
+.PHONY: all netlists coefficients sizes convergence crossings recovery offset-check records logic flow model curves pytest signoff test run layout picture clean
 
 all: netlists
 
@@ -39,6 +39,10 @@ convergence: netlists
 # each block's shortest benches at the crossings of the supply, temperature and process ranges
 crossings: netlists
 	$(PYTHON) -m ctdsm.crossings
+
+# the start from supply ramps of 3 us to 1 ms and the recovery from overloads, 30 runs
+recovery: netlists layout
+	$(PYTHON) -m ctdsm.recovery --jobs 7
 
 # known offsets planted at the first integrator and at the quantizer, read back by the readout
 offset-check: netlists

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vreference vref_source 0 0.5
 rreference vref_source vref 1k
 vrst rst 0 0
-xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+xbias vdd 0 vcm cmref ib1 ib2 ib3 ib4 bias
 xiref vdd 0 vref ib3 odac oeldn osink oladn isink ieldp iladp iref
 xboost vdd 0 rst ib4 ib3 odac idac isink iret dac_boost
 xdac vdd 0 t1 t2 t3 t4 t5 t6 t7 dacp dacn idac iret main_dac

@@ -3,7 +3,7 @@ eld: excess loop delay from the CLK pin to the main DAC's differential current a
 .include ../spice/quantizer.spice
 
 * bias, reference and the stages of the path as in the modulator
-xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+xbias vdd 0 vcm cmref ib1 ib2 ib3 ib4 bias
 xiref vdd 0 vref ib3 odac oeldn osink oladn iret ieldp iladp iref
 xclk vdd 0 clk clkb clkd clkgen
 xq vdd 0 clkb yp yn vcm iladp oladn d1 d2 d3 d4 d5 d6 d7 quantizer

@@ -3,7 +3,7 @@ operating point of the integrators and the ladder with their DC loads, and the m
 
 * supply, bias and reference current
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+xbias vdd 0 vcm cmref ib1 ib2 ib3 ib4 bias
 vref vref_source 0 0.5
 rref vref_source vref 1k
 xiref vdd 0 vref ib3 odac oeldn osink oladn iret ieldp iladp iref
@@ -26,8 +26,8 @@ vreset reset_source 0 0
 rreset reset_source rst 1k
 
 * the two integrators as the modulator connects them, resonator feeding -g x2
-xint1 vdd 0 rst inp inn vg1p vg1n x1p x1n x2n x2p vcm ib1 int1
-xint2 vdd 0 rst x1p x1n vg2p vg2n x2p x2n vcm ib2 osink int2
+xint1 vdd 0 rst inp inn vg1p vg1n x1p x1n x2n x2p cmref ib1 int1
+xint2 vdd 0 rst x1p x1n vg2p vg2n x2p x2n cmref ib2 osink int2
 
 * main DAC common-mode sink, 1.5 I_u per side mirrored from ODAC
 xdacd odac odac 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1

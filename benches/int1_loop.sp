@@ -3,7 +3,7 @@ int1 loop gain: Tian probe at the op-amp inputs, current injection into the CMFB
 
 * supply, bias and reference current
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+xbias vdd 0 vcm cmref ib1 ib2 ib3 ib4 bias
 vref vref_source 0 0.5
 rref vref_source vref 1k
 xiref vdd 0 vref ib3 odac oeldn osink oladn iret ieldp iladp iref
@@ -38,7 +38,7 @@ vx2 x2 0 {vdd/2}
 vreset reset_source 0 0
 rreset reset_source rst 1k
 
-x1 vdd 0 rst inp inn vgp vgn aip ain outp outn x2 x2 vcm ib1 int1_core
+x1 vdd 0 rst inp inn vgp vgn aip ain outp outn x2 x2 cmref ib1 int1_core
 
 * main DAC common-mode sink, 1.5 I_u per side mirrored from ODAC
 xdacd odac odac 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
@@ -74,7 +74,7 @@ icmc 0 x1.xota.cmc dc 0 ac 0
 
 .control
 op
-let out_cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+let out_cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(cmref))
 print out_cm_error_mv
 
 * differential loop, Tian's voltage run then current run

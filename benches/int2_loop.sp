@@ -3,7 +3,7 @@ int2 loop gain: Tian probe at the op-amp inputs, current injection into the CMFB
 
 * supply, bias and reference current
 vdd vdd 0 {vdd}
-xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+xbias vdd 0 vcm cmref ib1 ib2 ib3 ib4 bias
 vref vref_source 0 0.5
 rref vref_source vref 1k
 xiref vdd 0 vref ib3 odac oeldn osink oladn iret ieldp iladp iref
@@ -37,7 +37,7 @@ vvg1 vg1 0 {vdd/2-0.2}
 vreset reset_source 0 0
 rreset reset_source rst 1k
 
-x1 vdd 0 rst inp inn vgp vgn aip ain outp outn vcm ib2 osink int2_core
+x1 vdd 0 rst inp inn vgp vgn aip ain outp outn cmref ib2 osink int2_core
 
 * summing network (the summer cell, its other inputs at VCM) and the resonator strings back to the first integrator
 xsum sum sum sum sum outp outn sum ysp ysn 0 summer
@@ -72,7 +72,7 @@ icmc 0 x1.xota.cmc dc 0 ac 0
 
 .control
 op
-let out_cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
+let out_cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(cmref))
 print out_cm_error_mv
 
 * differential loop, Tian's voltage run then current run

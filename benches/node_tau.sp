@@ -2,7 +2,7 @@ node_tau: summing node, with the ELD DAC, time constant with the seven comparato
 .include ../spice/quantizer.spice
 
 * two copies: comparators in reset (a) and in evaluation (b)
-xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+xbias vdd 0 vcm cmref ib1 ib2 ib3 ib4 bias
 xiref vdd 0 vref ib3 odac oeldn osink oladn iret ieldp iladp iref
 xsuma vcm vcm vcm vcm vcm vcm vcm ypa yna 0 summer
 xqa vdd 0 clka ypa yna vcm iladp oladn da1 da2 da3 da4 da5 da6 da7 quantizer

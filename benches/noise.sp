@@ -4,7 +4,7 @@ noise: in-band input-referred noise of the first integrator in the loop, DAC hel
 
 * supply, bias and reference current
 vsupply vdd 0 {vdd}
-xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+xbias vdd 0 vcm cmref ib1 ib2 ib3 ib4 bias
 vreference vref_source 0 0.5
 rreference vref_source vref 1k noisy=0
 xiref vdd 0 vref ib3 odac oeldn osink oladn iret ieldp iladp iref
@@ -22,7 +22,7 @@ xd_iladp iladp iladp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as
 vreset reset_source 0 0
 rreset reset_source rst 1k noisy=0
 vx2 x2 0 {vdd/2}
-xint1 vdd 0 rst inp inn vgp vgn outp outn x2 x2 vcm ib1 int1
+xint1 vdd 0 rst inp inn vgp vgn outp outn x2 x2 cmref ib1 int1
 
 * main DAC at four ones
 vt1 t1 0 {vdd}

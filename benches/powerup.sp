@@ -8,7 +8,7 @@ powerup: supply at 90 % to the main DAC's full-scale differential current within
 * drivers and the input at +full scale, so that the first integrator stays near balance.
 * The DAC reference inputs are ports, so that one copy gets the fast charge and one not.
 .subckt harness vdd vref rst ib3 ib4 odac isink idac iret idiff iret_meter ield x1
-xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+xbias vdd 0 vcm cmref ib1 ib2 ib3 ib4 bias
 xiref vdd 0 vref ib3 odac oeldn osink oladn isink ieldp iladp iref
 
 xt1 0 0 0 vdd vdd t1 sky130_fd_sc_hd__inv_1
@@ -33,8 +33,8 @@ binn inn_drive 0 v=v(vcm)-0.5
 rinp inp_drive inp 100
 rinn inn_drive inn 100
 
-xint1 vdd 0 rst inp inn vg1p vg1n x1p x1n x2n x2p vcm ib1 int1
-xint2 vdd 0 rst x1p x1n vg2p vg2n x2p x2n vcm ib2 osink int2
+xint1 vdd 0 rst inp inn vg1p vg1n x1p x1n x2n x2p cmref ib1 int1
+xint2 vdd 0 rst x1p x1n vg2p vg2n x2p x2n cmref ib2 osink int2
 xsum inp inn x1p x1n x2p x2n vcm yp yn 0 summer
 xladder vdd 0 vcm iladp oladn r0 rp1 rp2 rp3 rn1 rn2 rn3 ladder
 cw_vg1p vg1p 0 20f

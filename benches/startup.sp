@@ -3,7 +3,7 @@ bias start-up from a slow and a fast supply ramp
 * slow ramp of 100 us through 10 ohm
 vramp_slow source_slow 0 pwl(0 0 100u {vdd})
 rsource_slow source_slow vdd_slow 10
-xslow vdd_slow 0 vcm_slow ib1_slow ib2_slow ib3_slow ib4_slow bias
+xslow vdd_slow 0 vcm_slow cmref_slow ib1_slow ib2_slow ib3_slow ib4_slow bias
 vsense_slow ib1_slow ib1_diode_slow 0
 xd1_slow ib1_diode_slow ib1_diode_slow 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xd2_slow ib2_slow ib2_slow 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
@@ -13,7 +13,7 @@ xd4_slow ib4_slow ib4_slow 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1
 * fast ramp of 1 us through 10 ohm
 vramp_fast source_fast 0 pwl(0 0 1u {vdd})
 rsource_fast source_fast vdd_fast 10
-xfast vdd_fast 0 vcm_fast ib1_fast ib2_fast ib3_fast ib4_fast bias
+xfast vdd_fast 0 vcm_fast cmref_fast ib1_fast ib2_fast ib3_fast ib4_fast bias
 vsense_fast ib1_fast ib1_diode_fast 0
 xd1_fast ib1_diode_fast ib1_diode_fast 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xd2_fast ib2_fast ib2_fast 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1

@@ -5,7 +5,7 @@ summing_node: node gains from the input and both integrator outputs, and each EL
 vsupply vdd 0 {vdd}
 vreference vref_source 0 0.5
 rreference vref_source vref 1k
-xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+xbias vdd 0 vcm cmref ib1 ib2 ib3 ib4 bias
 xiref vdd 0 vref ib3 odac oeldn osink oladn iret ieldp iladp iref
 
 * the summer with the ELD DAC, the comparators in reset and the node's wire load, as in the modulator

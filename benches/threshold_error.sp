@@ -7,7 +7,7 @@ threshold_error: the quantizer's seven thresholds at the summing node as the loo
 vsupply vdd 0 {vdd}
 vreference vref_source 0 0.5
 rreference vref_source vref 1k
-xbias vdd 0 vcm ib1 ib2 ib3 ib4 bias
+xbias vdd 0 vcm cmref ib1 ib2 ib3 ib4 bias
 xiref vdd 0 vref ib3 odac oeldn osink oladn iret ieldp iladp iref
 xclk vdd 0 clk clkb clkd clkgen
 xq vdd 0 clkb yp yn vcm iladp oladn d1 d2 d3 d4 d5 d6 d7 quantizer

@@ -60,6 +60,24 @@ Op-amps, integrators, bias and reference
   phase margin to 45.6 degrees at ss with low passives, so it was not kept. Left as it is.
 * **The op-amp's 30-sample offset sigma moved from 0.77 to 0.89 mV when the sheet was redrawn.**
   The mismatch draws follow the netlist's device order. The redrawn sheets keep the old order.
+* **A second operating point with both op-amps' outputs near ground at ff and 85 C.** After a
+  supply ramp of 30 us or longer (at 1.62, 1.80 and 1.98 V), or 1 us of -1.5 of full scale from
+  normal running, both integrators' outputs sat at 0.03 V, VCM at 0.54 V and T at code 4, and
+  neither the clock nor RST freed the loop. The CMFB sense pair's gates, the sensed output common
+  mode and VCM, lay below its tail, so both PMOS devices were in triode above their NMOS diode
+  loads at about 0.88 V and split the tail evenly. CMC then sat below its running value, M5 and
+  M6 could not pull the first-stage drains down, and the output devices held both outputs at
+  ground. Through the summer's resistors the low outputs pulled VCM down with them, and VCM was
+  the reference of both CMFB loops and, through the input driver, the input common mode, so the
+  state held itself. On a slow ramp the outputs fell while VDD was near 1 V, where VDD/2 lies
+  below the pair's input range. The loop benches ramped the supply in 200 ns and none ran an
+  overload, so none saw it. Fix: the op-amps take their common-mode reference (CMREF) from a
+  second divider in the bias cell, 39 kOhm a side, which only their sense pairs' gates load. With
+  the outputs low, the reference side of the pair then stays off and the whole CMFB tail goes into
+  CMC. The ten new devices come ahead of the op-amps in every netlist, so every mismatch sample
+  after the bias cell draws afresh (the first op-amp's 30-sample offset sigma went from 0.77 to
+  0.66 mV). Covered by the rows of signoff/recovery.toml (a 100 us ramp at tt, slow, fast and at
+  fast with 1.62 V, and 1.5 of full scale at fast) and by ``make recovery`` (doc/recovery.rst).
 
 Quantizer
 ---------
@@ -174,9 +192,12 @@ Whole loop
   start, RST high and the clock from 0.1 us was tried on 20-cycle windows. At tt (three inputs)
   and slow (two inputs; the third run was stopped) it gave no decision error, and at tt and -0.5
   the same mean code as from the ramp; at fast the code stayed at 3 with y near
-  -0.65, 20 decision errors in 20 cycles, while the clocks ran. The cause was not found (the
-  operating point may hold a latch at its balanced point, which a noiseless transient keeps).
-  The harness keeps the supply ramp.
+  -0.65, 20 decision errors in 20 cycles, while the clocks ran. That operating point was the
+  second state with both op-amps' outputs near ground (see Op-amps, integrators, bias and
+  reference). Fix: CMREF, a reference of the op-amps' own; the operating point at fast with RST
+  high now has the first integrator's outputs at 0.924 and 0.991 V, VCM at 0.980 V and CMREF at
+  0.989 V (``.op`` of the harness with the supply at 1.98 V, schematic). The harness keeps the
+  supply ramp.
 * **Listing the loop benches' file first did not start the dc runs first.** signoff starts
   the benches in the order of the rows that name them; a configuration file of the loop rows,
   listed before the locked limits, still left the tone and the offset samples first, and was

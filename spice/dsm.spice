@@ -7,7 +7,7 @@
 .subckt dsm VDD VSS INP INN VCM VREF CLK RST T1 T2 T3 T4 T5 T6 T7
 
 * bias, VCM and reference currents
-xbias VDD VSS VCM ib1 ib2 ib3 ib4 bias
+xbias VDD VSS VCM cmref ib1 ib2 ib3 ib4 bias
 xiref VDD VSS VREF ib3 odac oeldn osink oladn isink ieldp iladp iref
 
 * While RST is high the DAC bias nodes charge from 1:12 mirrors of the reference currents and
@@ -16,8 +16,8 @@ xiref VDD VSS VREF ib3 odac oeldn osink oladn isink ieldp iladp iref
 xboost VDD VSS RST ib4 ib3 odac idac isink iret dac_boost
 
 * loop filter; x1 = X1P - X1N, x2 = X2P - X2N, and the resonator feeds -g x2 back
-xint1 VDD VSS RST INP INN vg1p vg1n x1p x1n x2n x2p VCM ib1 int1
-xint2 VDD VSS RST x1p x1n vg2p vg2n x2p x2n VCM ib2 osink int2
+xint1 VDD VSS RST INP INN vg1p vg1n x1p x1n x2n x2p cmref ib1 int1
+xint2 VDD VSS RST x1p x1n vg2p vg2n x2p x2n cmref ib2 osink int2
 
 * summing node y = x1 + x2 + b u - d v at alpha = 0.2
 xsum INP INN x1p x1n x2p x2n VCM yp yn VSS summer

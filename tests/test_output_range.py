@@ -3,7 +3,7 @@
 import pytest
 from benchsim import ROOT, simulate
 
-CORE = "x1 vdd 0 rst inp inn vgp vgn aip ain outp outn x2 x2 vcm ib1 int1_core"
+CORE = "x1 vdd 0 rst inp inn vgp vgn aip ain outp outn x2 x2 cmref ib1 int1_core"
 
 
 def clipping(positive, negative):

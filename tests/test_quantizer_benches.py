@@ -63,7 +63,7 @@ def test_ladder_figures_follow_known_shifts(tmp_path):
 
 def test_op_amp_offset_follows_a_known_input_shift(tmp_path):
     """A source between the measured node and an op-amp input shows in full; with no bias the bench prints nothing."""
-    ota = "xota vdd 0 inp inn outp outn vcm ib1 ota"
+    ota = "xota vdd 0 inp inn outp outn cmref ib1 ota"
     figures = simulate(tmp_path, {
         "ota_plain": copied("ota_offset.sp"),
         "ota_inp_low": edited("ota_offset.sp", ota, ota.replace(" inp ", " inp_pin ") + "\nvtest inp inp_pin 5m"),

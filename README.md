@@ -247,6 +247,7 @@ Other targets, none of which CI runs:
 | `make sizes` | Prints the circuit values derived from the coefficient file |
 | `make convergence` | The solver-setting study of the loop benches, doc/convergence.rst (about 40 minutes on three cores) |
 | `make crossings` | Each block's shortest benches at the crossings of the ranges, the error model at the two RC extremes, and a coefficient search over the box that holds them, doc/crossings.rst |
+| `make recovery` | The start from supply ramps of 3 us to 1 ms and the recovery from overloads of 1.5 of full scale, at the sign-off corners and beyond them, doc/recovery.rst |
 | `make offset-check` | Known offsets planted in the transistor loop and read back, doc/offset_check.rst |
 | `make layout`, `make picture` | The main DAC array's GDS in build/layout, and doc/dac_array.png |
 | `make model`, `make curves` | The error model at tt with its block decks, then doc/sndr_tt.png and doc/ntf_box.png from that run |
