@@ -72,10 +72,16 @@ pytest: netlists layout
 signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
-# the whole test set: unit tests, then sign-off of every configuration, then what is still open
-test: pytest signoff
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+# the whole test set: the unit tests beside the sign-off of every configuration, then what is still
+# open. The unit tests run in the background of this recipe and not as a second make job, because
+# under make's job server the sign-off ran one simulation at a time.
+test: netlists layout
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; status=0; \
+	for config in $(CONFIGS); do env -u MAKEFLAGS -u MFLAGS signoff run -j $(SIGNOFF_JOBS) $$config || { status=1; break; }; done; \
+	wait $$tests || status=1; \
+	echo "--- unit tests"; cat build/pytest.log; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 # the modulator at typical with a -6 dBFS tone, and its output spectrum
 run: netlists layout

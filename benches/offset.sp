@@ -1,7 +1,7 @@
 offset: closed loop at zero input with mismatch, 16 cycles measured after 3, read with the state correction
 .include modulator.spice
 .include solver.spice
-.param mc_mm_switch=1 cycles=16 settle=3
+.param cycles=16 settle=3
 
 .tran {print_step} {t_stop} 0 {max_step}
 .control

@@ -31,6 +31,7 @@ DECKS = {
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.IGNORECASE)
+ANALYSIS = re.compile(r"^\s*\.(tran|op|ac|dc|noise|control|end)\b", re.IGNORECASE)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|cannot (open|find)", re.IGNORECASE)
 
 
@@ -75,9 +76,11 @@ def setting(name):
     return value
 
 
-def deck_text(deck, header, netlist, params=None, includes=()):
+def deck_text(deck, header, netlist, params=None, includes=(), overrides=None):
     """The deck with signoff's header, cells and any further files in front, its own includes made
-    absolute and the values of its .param lines replaced where params names them."""
+    absolute and the values of its .param lines replaced where params names them. overrides go
+    into a .param line of their own ahead of the deck's first analysis or control block, so they
+    also set parameters that only an included file defines."""
     deck = Path(deck)
     lines = deck.read_text().splitlines()
     if not lines:
@@ -97,6 +100,12 @@ def deck_text(deck, header, netlist, params=None, includes=()):
         body.append(line)
     if unused:
         raise BlockError(f"{deck} has no .param {', '.join(unused)}")
+    if overrides:
+        line = ".param " + " ".join(f"{name}={value}" for name, value in overrides.items())
+        place = next((index for index, text in enumerate(body) if ANALYSIS.match(text)), None)
+        if place is None:
+            raise BlockError(f"{deck} has no analysis or control block to set {', '.join(overrides)} ahead of")
+        body.insert(place, line)
     return "\n".join(body) + "\n"
 
 
@@ -112,7 +121,7 @@ def parse(log, name="deck"):
     return figures
 
 
-def run_deck(name, folder, deck=None, params=None, includes=()):
+def run_deck(name, folder, deck=None, params=None, includes=(), overrides=None):
     """Run one deck in folder/name/ and return its figures. ngspice finds signoff's start-up
     file (one thread, the kit's behaviour flags) through SPICE_USERINIT_DIR."""
     setting("SPICE_USERINIT_DIR")
@@ -121,7 +130,7 @@ def run_deck(name, folder, deck=None, params=None, includes=()):
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
     (work / "run.sp").write_text(deck_text(ROOT / deck, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), params,
-                                           includes))
+                                           includes, overrides))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (work / "run.log").write_text(log)

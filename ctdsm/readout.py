@@ -252,6 +252,7 @@ def main(argv=None):
     parser.add_argument("--settle", type=int, required=True, help="cycles between RST falling and the window")
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--input", type=float, default=None, help="DC input in full-scale units")
+    parser.add_argument("--first", type=int, default=None, help="dc: also the code error of the window's first cycles")
     parser.add_argument("--coefficients", default="design/coefficients.toml")
     arguments = parser.parse_args(argv)
 
@@ -265,6 +266,10 @@ def main(argv=None):
             parser.error("dc needs --input")
         print(f"code_error_pct = {code_error_pct(span.ones, arguments.input):.4f}")
         print(f"mean_code = {np.mean(span.ones):.4f}")
+        if arguments.first is not None:
+            if not 0 < arguments.first <= span.cycles:
+                parser.error(f"--first {arguments.first} is not within the window's {span.cycles} cycles")
+            print(f"first_code_error_pct = {code_error_pct(span.ones[:arguments.first], arguments.input):.4f}")
     elif arguments.figure == "tone":
         y = node_at(record, span.edges[:-1])
         print(f"end_run_max = {end_run_max(span.ones)}")

@@ -230,7 +230,9 @@ Pins
        (20 kOhm) to a virtual ground and 8.6 kOhm to the summing node.
    * - VCM
      - analog out
-     - VDD/2 from a 2 x 20 kOhm divider (10 kOhm source), for the input driver
+     - VDD/2 from a 2 x 20 kOhm divider (10 kOhm source), for the input driver. The summing
+       node's resistors load it, so the op-amps take their common-mode reference from a
+       divider of their own (CMREF, inside the macro)
    * - VREF
      - analog in
      - 0.5 V reference, gate load only; sets the DAC current and the full scale
@@ -263,9 +265,13 @@ nothing. The main DAC's full-scale current is within 1 % of its final value 0.94
 after the supply reaches 90 % at the three corners (``powerup`` bench, schematic). Under
 mismatch this spreads: in six samples at tt it took 1.08 to 2.48 us, because the node is let go
 up to 2 % off and settles with its own 0.37 us time constant (a scratch run of the same bench,
-not in CI). The testbenches start the clock at 1.75 us and release RST at 2 us. A pulse of RST
-shorter than 2 us upsets the bias nodes (a 200 ns pulse left the DAC current 16 % low at its
-release), so a system that resets the modulator must hold RST for 2 us.
+not in CI). A pulse of RST shorter than 2 us upsets the bias nodes (a 200 ns pulse left the DAC
+current 16 % low at its release), so a system that resets the modulator must hold RST for 2 us.
+
+The dc testbenches ramp the supply over 100 us and release RST 2.025 us after the ramp's end.
+The other loop testbenches ramp it in 200 ns and release RST 2.025 us after its start. The clock
+starts 75 ns before the release (275 ns in the tone testbench), so RST falls halfway between
+two rising edges.
 
 Operation
 ---------

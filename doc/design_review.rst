@@ -229,3 +229,8 @@ made at tt. Five more cases (M1 to M5) were found.
        the model takes a1, a2, b, d, the ELD units and the node's scale from it.
      - ``tests/test_model.py`` (known summers, a path off, ELD units in either order); the
        model's parameter lines at every corner and sample.
+   * - M6
+     - At fast, slow supply ramps and 1.5 FS overloads left both op-amps' outputs at ground, VCM (their CMFB reference) sagging with them.
+     - serious
+     - An unloaded divider, CMREF, is their reference.
+     - Rows ``ramp_code``, ``overload_recovery``; ``make recovery``.

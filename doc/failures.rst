@@ -622,3 +622,36 @@ Cost of CI, second part
   old waveforms and 0.18 ns on the new, so it grew with the clock path's change, and the path
   from CLKD through the retime flip-flops and the DAC drivers is the suspect. In the model the lag costs little: the worst of five peak SNDR samples at
   tt reads 59.75 dB against 59.57 dB in the CI run of 3e8260d.
+
+Cost of CI, third part
+----------------------
+
+* **The clean-clone CI of 264c0c9 took 76 minutes, over the hour.** The locked limits had added
+  the two RC-extreme corners, at which the model's peak SNDR samples and every row without
+  corners now run, and the power-up and overload rows added six loop runs. The sign-off's rows
+  took 61 minutes and 483 minutes of run time (summed from the run folders), the planted faults
+  10 minutes and the unit tests 4. The delay fault reran the model at five corners, two at a
+  time, though it fails at slow alone. Four changes cut it:
+
+  - The loop benches start from a supply ramp in two runs (``ctdsm/ramp.py``). A single run of
+    the harness stepped at the loop's 1 ns limit through the 1.55 us wait for the DAC's bias,
+    29 % of an offset sample's 5,373 steps, and clocked 5.5 cycles before RST fell, another
+    14 %. The ramp deck now steps that wait at 10 ns with the clock stopped, and the loop deck
+    starts the clock 75 ns before RST falls. With the clock started as before (``--release
+    275e-9``), 45 cycles at tt and slow, -0.5 and +0.5, 40-cycle dc windows, gave the same codes
+    as the single run at three of the four points and the same codes for 12 cycles at the
+    fourth (slow, +0.5, one code apart over the window), at 315 to 345 s against 398 to 414 s a
+    run (``signoff sim``, schematic). Three offset samples at tt drew alike in both runs: their
+    input-side offsets read -0.22, 0.99 and 0.18 mV against -0.18, 0.81 and 0.15 mV in the
+    single run.
+  - The dc runs ramp the supply over 100 us, and the power-up row at tt, slow and fast reads the
+    first 60 cycles of their window at +0.5, so only fast at 1.62 V keeps a run of its own.
+  - The project's own rows on the power, ELD, threshold, power-up and DAC-update benches stay at
+    tt, slow and fast, where they were written, and do not run at the RC-extreme corners.
+  - The delay fault is aimed at ``s_figure_slow``, the S-figure row again at slow alone, and the
+    unit tests run beside the sign-off in the background of the make recipe, outside make's job
+    server.
+
+  A two-run start of the ELD deck (warming up at a 1 ns limit, then its 0.1 ns one) read the
+  same delays within 0.3 ps at tt, slow and fast but saved only 15 % of its CPU, so it was not
+  kept.

@@ -220,3 +220,24 @@ def test_node_is_read_ahead_of_the_edge():
     assert node_before(record, edges) == pytest.approx((2e6 * edges - 1e-3) / ALPHA)
     with pytest.raises(ReadoutError):
         node_before({"time": time}, edges)
+
+
+def dc_figures(tmp_path, capsys, *options):
+    from ctdsm import readout
+    record = record_of(CODES)
+    record["rst"] = np.where(record["time"] < 10e-9, VDD, 0.0)
+    write_named(tmp_path / "codes.txt", record)
+    assert readout.main(["dc", "--file", str(tmp_path / "codes.txt"), "--settle", "0", "--cycles", "10",
+                         "--input", "0", *options]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_first_cycles_of_the_dc_window_have_their_own_code_error(tmp_path, capsys):
+    figures = dc_figures(tmp_path, capsys, "--first", "4")
+    assert float(figures["code_error_pct"]) == pytest.approx(100 * (2 * 3.6 - 7) / 7, abs=1e-3)
+    assert float(figures["first_code_error_pct"]) == pytest.approx(100 * (2 * 4.0 - 7) / 7, abs=1e-3)
+
+
+def test_first_cycles_beyond_the_window_fail(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        dc_figures(tmp_path, capsys, "--first", "11")

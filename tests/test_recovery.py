@@ -40,3 +40,11 @@ def test_a_missing_point_or_figure_fails(tmp_path):
                                                      (1.05, 0, False), (0.0, 1, False)])
 def test_a_point_holds_within_one_percent_and_no_decision_error(error, decisions, holds):
     assert recovery.verdict({"code_error_pct": error, "decision_errors": decisions}) is holds
+
+
+def test_a_command_with_quotes_survives_the_written_configuration(tmp_path):
+    import tomllib
+    from ctdsm import study
+    command = 'python3 -m ctdsm.ramp benches/dc.sp --readout "dc --input 0.5 --settle 5 --cycles 60"'
+    path = study.write_configuration(tmp_path / "c.toml", ["signoff/dsm.toml"], [("bench", {"name": "b", "command": command})])
+    assert tomllib.loads(path.read_text())["bench"][0]["command"] == command

@@ -178,7 +178,11 @@ kit's flip-flops allowed. The main DAC units are two L = 12 um devices in series
 unit sigma, drawn as a common-centroid array with a ring of dummies (`layout/dac_array.tcl`,
 doc/dac_array.png) and simulated from its extracted layout in every loop run. A fast-charge
 cell (`dac_boost`) brings the DAC's bias nodes up while RST is high, so the modulator is ready
-2 us after power-up.
+2 us after power-up. The op-amps hold their outputs' common mode at CMREF, a divider of their own
+in the bias cell that only their sense pairs' gates load, rather than at the VCM pin, which the
+summing node's resistors load. With the outputs at ground the reference side of each sense pair
+is then off and the whole CMFB current pulls the outputs up, so the loop has no second state
+with its integrators dead (doc/failures.rst).
 
 The error model (`ctdsm/model.py`) judges what a transistor run of CI's length can't: the
 peak SNDR over the declared box with 8192-cycle tones, and the S-figure at the measured GBW. At
