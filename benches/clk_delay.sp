@@ -64,6 +64,9 @@ cwire_t5 t5 0 10f
 cwire_t6 t6 0 10f
 cwire_t7 t7 0 10f
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .tran 20p {tfirst+cycles*tclk}
 
 .control

@@ -41,6 +41,9 @@ xdiode bn bn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 p
 xdut vdd 0 clkb inp inn refp refn bn q qb cmp
 xretime vdd 0 clkd q 0 0 0 0 0 0 t1 t2 t3 t4 t5 t6 t7 retime
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 * a 50 ps step limit; 0.5 ns reads a 12 mV offset 0.7 mV larger. The comparators decide within
 * 1 ns of their edge in the thresholds deck, so each run stops 5 ns after it (offsets as at 12 ns
 * at tt, slow and a mismatch sample).

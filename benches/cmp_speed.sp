@@ -51,6 +51,9 @@ xcin vdd 0 clkb cinp cinn crefp crefn iln cq cqb cmp
 vtclk par_tclk 0 {tclk}
 vtedge par_tedge4 0 {tedge4}
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .tran 20p {tfirst+cycles*tclk}
 
 .control

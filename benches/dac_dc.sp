@@ -57,6 +57,9 @@ xeld vddeld 0 t1 t2 t3 t4 t5 t6 t7 yp yn ibn ibp eld_dac
 vyp yp 0 {vdd/2}
 vyn yn 0 {vdd/2}
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .control
 op
 

@@ -23,6 +23,9 @@ vu5 drain u5 0
 vu6 drain u6 0
 vu7 drain u7 0
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .control
 op
 

@@ -34,6 +34,9 @@ vt5 t5 0 0
 vt6 t6 0 0
 vt7 t7 0 0
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 * Moving unit k from the N side to the P side changes the differential current by twice the
 * unit, whatever the return sources give back, so each unit is read against the all-low code.
 .control

@@ -36,6 +36,9 @@ xsetup_eld qs 0 0 vdd vdd nseld sky130_fd_sc_hd__inv_4
 xsetup_count qs 0 0 vdd vdd nscount sky130_fd_sc_hd__inv_1
 csetup_wire qs 0 10f
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .control
 save v(vdd) v(clk) v(d) v(q) v(s_buffered) v(qs)
 tran 5p 250n

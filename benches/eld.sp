@@ -45,6 +45,9 @@ rnoden yn_drive yn 2.43k
 vclock clk_source 0 pulse(0 {vdd} {t_clock} 0.2n 0.2n 24.8n 50n)
 rclock clk_source clk 50
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 * The next edge sees y step back, so eld_next_ns is the delay of the other direction of the
 * code. The run ends 15 ns after it, twice the delay's limit.
 .tran 0.1n {t_edge + 75n}

@@ -37,6 +37,9 @@ xdacn vg1n odac 0 0 sky130_fd_pr__nfet_01v8 L=4 W=6 nf=3 ad=1.16 as=1.16 pd=9.16
 * summing network
 xsum sum sum x1p x1n x2p x2n sum ysp ysn 0 summer
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .control
 op
 let vg1_cm = (v(vg1p) + v(vg1n))/2

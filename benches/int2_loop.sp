@@ -70,6 +70,9 @@ iproben 0 ain dc 0 ac 0
 icms 0 x1.xota.cms dc 0 ac 0
 icmc 0 x1.xota.cmc dc 0 ac 0
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .control
 op
 let out_cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(cmref))

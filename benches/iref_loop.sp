@@ -26,6 +26,9 @@ xd_iladp iladp iladp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as
 iinject_x 0 xdut.x dc 0 ac 0
 iinject_ao 0 xdut.ao dc 0 ac 0
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .control
 op
 let iu_ua = 1e6*i(vsense_dac)

@@ -48,6 +48,9 @@ vtkick par_kick 0 {kickcycles}
 vtramp par_tramp 0 {tramp}
 vtstep par_step 0 {0.04/rampcycles}
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .tran 20p {tramp+rampcycles*tclk}
 
 .control

@@ -39,6 +39,9 @@ iacn1 yna 0 dc 0 ac 0.5
 iacp2 0 ypb dc 0 ac 0.5
 iacn2 ynb 0 dc 0 ac 0.5
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .control
 ac dec 40 1meg 10g
 let za = vdb(ypa,yna)

@@ -15,6 +15,9 @@ einp inp cmin outn outp 0.5
 einn inn cmin outp outn 0.5
 xota vdd 0 inp inn outp outn cmref ib1 ota
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .control
 op
 

@@ -77,7 +77,7 @@ rreset_plain rst_plain_source rst_plain 1k
 xplain vdd_plain vref_plain rst_plain ib3_plain ib4_plain odac_plain isink_plain odac_plain isink_plain
 + idiff_plain iret_plain ield_plain x1_plain harness
 
-.option method=gear
+.option method=gear klu
 .control
 save vdd vdd_plain rst idiff iret_meter ield x1 idiff_plain
 tran 5n 10u

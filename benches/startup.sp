@@ -20,6 +20,9 @@ xd2_fast ib2_fast ib2_fast 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1
 xd3_fast ib3_fast ib3_fast 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xd4_fast ib4_fast ib4_fast 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .control
 tran 20n 130u
 let i_slow = i(vsense_slow)

@@ -53,6 +53,10 @@ vt7 t7 0 0
 
 * Each gain is read between steps of +-0.1 V at the driver, against the pin's own differential
 * voltage, so the driver's resistance drops out. The ELD units are read against the all-low code.
+
+* KLU gives the default sparse solver's figures in about a fifth less CPU
+.option klu
+
 .control
 op
 let high = v(vdd)

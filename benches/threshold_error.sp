@@ -48,7 +48,7 @@ rclock clk_source clk 50
 * the step control of the thresholds deck. Direct Newton fails on this deck's operating point in
 * every run (about 100 iterations lost), so noopiter goes straight to the gmin stepping that finds
 * it, and reaches the same point at tt, slow and in a mismatch sample.
-.option trtol=1 noopiter
+.option trtol=1 noopiter klu
 .tran 200p 3n 0 100p
 
 * Each step sets the drive and runs again. The threshold is read as the node's own differential

@@ -42,7 +42,7 @@ rclock clk_source clk 50
 * here in a sixth of the CPU time per run. The study ran to 5 ns, whose implicit step limit is
 * 100 ps; every comparator has decided by 1.5 ns even at slow, so each run stops at 3 ns with
 * that limit kept, which gives the same steps and a fifth fewer of them.
-.option trtol=1
+.option trtol=1 klu
 .tran 200p 3n 0 100p
 
 * Each step alters the input sources and runs again without reloading the circuit, so a mismatch

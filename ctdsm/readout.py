@@ -253,6 +253,8 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--input", type=float, default=None, help="DC input in full-scale units")
     parser.add_argument("--first", type=int, default=None, help="dc: also the code error of the window's first cycles")
+    parser.add_argument("--settled", action="store_true",
+                        help="dc: also the long-run code error that the window predicts, corrected for the integrators' state")
     parser.add_argument("--coefficients", default="design/coefficients.toml")
     arguments = parser.parse_args(argv)
 
@@ -270,6 +272,9 @@ def main(argv=None):
             if not 0 < arguments.first <= span.cycles:
                 parser.error(f"--first {arguments.first} is not within the window's {span.cycles} cycles")
             print(f"first_code_error_pct = {code_error_pct(span.ones[:arguments.first], arguments.input):.4f}")
+        if arguments.settled:
+            settled = loop_offset(record, span, coefficients.read(arguments.coefficients))
+            print(f"settled_code_error_pct = {settled.total * 100.0:.4f}")
     elif arguments.figure == "tone":
         y = node_at(record, span.edges[:-1])
         print(f"end_run_max = {end_run_max(span.ones)}")

@@ -69,8 +69,10 @@ def check(points, wanted):
 
 
 def verdict(values):
-    """A run holds when its mean code is within 1 % of full scale and it has no decision error."""
-    return abs(values["code_error_pct"]) <= 1.0 and values["decision_errors"] == 0
+    """A run holds when its code error is within 1 % of full scale and it has no decision error.
+    The code error is the overload bench's settled one where the run prints it, as its row reads."""
+    error = values.get("settled_code_error_pct", values["code_error_pct"])
+    return abs(error) <= 1.0 and values["decision_errors"] == 0
 
 
 def report(points, seconds, jobs, path):
@@ -79,11 +81,12 @@ def report(points, seconds, jobs, path):
              "Each point is one run of the modulator's schematic, with the main DAC's extracted unit array.",
              "A ramp point brings the supply up in the given time with RST high and the clock stopped, then",
              "starts the clock 1.95 us and releases RST 2.025 us after the ramp, and reads 60 cycles at +0.5 of",
-             "full scale after 5 settling cycles. An overload point runs at +0.5 of full scale, steps the input",
-             "to the overload for 1 us from the tenth cycle after the release, returns to +0.5, and reads 60",
-             "cycles from 10 cycles after the overload. A point holds when its mean code is within 1 % of full",
-             "scale of the input and no cycle has a decision error. VCM and the integrators' output common",
-             "modes are read at the end of the ramp, 50 ns before the clock starts.",
+             "full scale after 5 settling cycles. An overload point ramps the supply in 200 ns, runs at +0.5 of",
+             "full scale, steps the input to the overload for 1 us from the tenth cycle after the release, returns",
+             "to +0.5, and reads 30 cycles from 10 cycles after the overload; its code error is the settled one,",
+             "the window's mean code corrected for the integrators' change of state, as the overload row reads it.",
+             "A point holds when its code error is within 1 % of full scale and no cycle has a decision error.",
+             "VCM and the integrators' output common modes are read 50 ns before the clock starts.",
              f"The runs took {seconds / 60:.0f} minutes with {jobs} simulations at a time.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Process", "     - Supply (V)", "     - Temperature (C)", "     - R and C"]
@@ -94,11 +97,12 @@ def report(points, seconds, jobs, path):
         lines += [f"   * - {name}", f"     - {process}", f"     - {vdd}", f"     - {temp}", f"     - {passives}"]
     lines += ["", ".. list-table::", "   :header-rows: 1", "",
               "   * - Corner", "     - Ramp (us) or overload (full scale)", "     - Code error (% FS)",
-              "     - Decision errors", "     - VCM / int1 CM / int2 CM at the ramp's end (V)", "     - Holds"]
+              "     - Decision errors", "     - VCM / int1 CM / int2 CM before the clock (V)", "     - Holds"]
     for (bench, corner, overload), values in points.items():
         event = f"overload {overload:+g}" if overload is not None else f"ramp {RAMPS_US[bench]:g}"
         ends = " / ".join(f"{values[name]:.3f}" for name in ("vcm_end_v", "x1_cm_v", "x2_cm_v") if name in values)
-        lines += [f"   * - {corner}", f"     - {event}", f"     - {values['code_error_pct']:+.2f}",
+        error = values.get("settled_code_error_pct", values["code_error_pct"])
+        lines += [f"   * - {corner}", f"     - {event}", f"     - {error:+.2f}",
                   f"     - {values['decision_errors']:.0f}", f"     - {ends or '-'}",
                   f"     - {'yes' if verdict(values) else 'no'}"]
     failed = [point for point, values in points.items() if not verdict(values)]

@@ -241,3 +241,27 @@ def test_first_cycles_of_the_dc_window_have_their_own_code_error(tmp_path, capsy
 def test_first_cycles_beyond_the_window_fail(tmp_path, capsys):
     with pytest.raises(SystemExit):
         dc_figures(tmp_path, capsys, "--first", "11")
+
+
+def settled_estimate(loop, v, y, states, start, cycles, u):
+    span = slice(start, start + cycles)
+    x1_change = (states[start + cycles, 1] - states[start, 1]
+                 - loop.c[0] * loop.tau * (v[start + cycles - 1] - v[start - 1]))
+    return offset_of(np.mean(v[span]), u, x1_change, np.mean(states[span, 3]), np.mean(y[span]),
+                     loop.c[0], loop.g, loop.d, cycles)
+
+
+def test_settled_code_error_at_half_scale_is_the_long_run_mean(chosen_loop):
+    """30-cycle windows at +0.5 read the 4500-cycle mean within 0.15 % of full scale, where their
+    plain means sit a code (0.48 %) either side of it."""
+    v, y, states, _ = run(chosen_loop, 5000, dc=0.5)
+    long_run = np.mean(v[500:5000]) - 0.5
+    for start in (600, 1200, 2000, 3100):
+        assert settled_estimate(chosen_loop, v, y, states, start, 30, 0.5).total == pytest.approx(long_run, abs=1.5e-3)
+
+
+def test_a_dead_loop_reads_its_whole_code_error():
+    """Codes held at 4 (1/7 of full scale) with the integrators still, at an input of +0.5."""
+    dead = offset_of(mean_v=1 / 7, mean_u=0.5, x1_change=0.0, mean_x2=0.0, mean_y=1 / 7, c1=0.86, g=0.02, d=0.4,
+                     cycles=30)
+    assert dead.total == pytest.approx((1 / 7 - 0.5) / 1.028)

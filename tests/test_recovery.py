@@ -48,3 +48,8 @@ def test_a_command_with_quotes_survives_the_written_configuration(tmp_path):
     command = 'python3 -m ctdsm.ramp benches/dc.sp --readout "dc --input 0.5 --settle 5 --cycles 60"'
     path = study.write_configuration(tmp_path / "c.toml", ["signoff/dsm.toml"], [("bench", {"name": "b", "command": command})])
     assert tomllib.loads(path.read_text())["bench"][0]["command"] == command
+
+
+def test_an_overload_point_is_judged_on_its_settled_code_error():
+    assert recovery.verdict({"code_error_pct": -1.43, "settled_code_error_pct": -0.2, "decision_errors": 0})
+    assert not recovery.verdict({"code_error_pct": 0.0, "settled_code_error_pct": -35.0, "decision_errors": 0})
