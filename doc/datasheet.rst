@@ -11,10 +11,11 @@ Parameters
 ----------
 
 Unless a row says otherwise, a figure is from the run of ``signoff run signoff/dsm.toml`` that
-``make test`` makes (the CI run of a clean clone of commit 3e8260d), on the schematic of every
-block except the main DAC's unit array, which is the extracted layout (capacitance only). The
-corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast
-(ff, 1.98 V, 85 C, resistors and capacitors low).
+``make test`` makes (the CI run of a clean clone of commit 3655e5e, which ended in
+``SIGNOFF PASS``), on the schematic of every block except the main DAC's unit array, which is the
+extracted layout (capacitance only). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
+resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low), and
+the RC extremes slow_hot (ss, 1.62 V, 85 C, high) and fast_cold (ff, 1.98 V, -40 C, low).
 Mismatch figures are 30 fixed-seed samples, and five for the model. Rows marked model come from
 the error model (``ctdsm/model.py``) with block parameters that its own decks simulated at the
 same corner and sample; every other row is from transistors.
@@ -28,9 +29,9 @@ same corner and sample; every other row is from transistors.
      - fast
      - Bench
    * - Peak SNDR in 625 kHz, worst of the box's corners and the measured point (dB, limit 57), model
-     - 59.57 (63.24)
-     - 58.91 (63.67)
-     - 59.34 (62.97)
+     - 60.32 (62.81)
+     - 59.10 (63.11)
+     - 60.23 (63.34)
      - model, worst of five samples (no mismatch)
    * - S-figure over the declared box at the measured GBW and delay (limit 1), model
      - 1.131
@@ -38,69 +39,74 @@ same corner and sample; every other row is from transistors.
      - 1.026
      - model
    * - Model against transistors, quantizer-input rms of the -6 dBFS tone (dB, limit ±1.5)
-     - +0.05 (model -8.79, transistors -8.84)
+     - +0.11 (model -8.63, transistors -8.74)
      -
      -
      - tone
    * - Replay of the transistors' codes and input through the model's loop filter, restarted from their state every 32 cycles, rms of the y difference against rms of y - u (dB, own limit -18)
-     - -14.40 (unmet, pending)
+     - -21.24
      -
      -
      - tone
    * - DC code error at -0.5, 0, +0.5 of full scale (%, limit ±1)
-     - 0.43, 0.00, -0.57
-     - 0.43, 0.00, -0.57
      - 0.57, 0.00, -0.71
+     - 0.43, 0.00, -0.43
+     - 0.71, 0.00, -0.57
      - dc, 200 cycles
    * - Decision errors in the dc runs (limit 0)
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
      - dc
+   * - Code error over the first 60 cycles at +0.5 after a 100 us supply ramp (%, own limit ±1)
+     - -0.95
+     - -0.48
+     - -0.48; -0.48 at 1.62 V
+     - dc; powerup_ramp at 1.62 V
+   * - Settled code error at +0.5 after 1 us at -1.5 and +1.5 of full scale (%, own limit ±1)
+     -
+     -
+     - -0.01, +0.17 (no decision error)
+     - overload
    * - Longest end-code run, -6 dBFS tone at 390.6 kHz (cycles, limit 2)
      - 0
      - 
      - 
      - tone, 128 cycles
-   * - Quantizer-input rms of that tone (dB of full scale)
-     - -8.85
-     - 
-     - 
-     - tone
    * - Input offset, 30 samples, mean ± 3 sigma (mV, limit ±5)
-     - -0.52 ± 3.18
+     - -0.41 ± 4.24
      - 
      - 
      - offset
    * - Power (mW, limit 5 at tt)
-     - 2.24
-     - 1.44
-     - 3.24
-     - power
-   * - VCM against VDD/2 in the running loop (mV)
-     - -2.3
-     - 0.6
-     - -5.4
-     - power
-   * - Summing node common mode against VCM (mV)
-     - -0.44
-     - 0.35
-     - -1.29
-     - power
+     - 2.29
+     - 1.48
+     - 3.30
+     - power; slow and fast from the CI run of 9099ebb (same circuit)
+   * - VCM against VDD/2 in the running loop, at -0.5, 0, +0.5 (mV, own limit ±10)
+     - -1.41, -1.40, -1.41
+     - 0.27, 0.28, 0.27
+     - -3.17, -3.16, -3.17
+     - dc
+   * - Summing node common mode against VCM (mV, own limit ±20)
+     - -0.23
+     - 0.26
+     - -0.75
+     - dc, all three inputs
    * - Ready after power-up (us, limit 2)
      - 1.13
      - 1.65
      - 0.95
      - powerup
    * - First integrator loop: GBW (MHz), PM, CM PM (deg), DC gain (dB)
-     - 105.6, 65.1, 60.8, 59.8
-     - 86.6, 71.3, 63.8, 59.4
-     - 129.0, 58.1, 58.9, 59.3
+     - 105.6, 65.1, 60.9, 59.8
+     - 86.6, 71.3, 63.9, 59.4
+     - 129.0, 58.1, 59.1, 59.3
      - int1_loop
    * - Second integrator loop: GBW (MHz), PM, CM PM (deg), DC gain (dB)
-     - 64.0, 75.7, 62.7, 59.0
+     - 64.0, 75.7, 62.8, 59.0
      - 55.5, 77.1, 65.2, 58.6
-     - 74.2, 74.0, 61.2, 58.7
+     - 74.2, 74.0, 61.3, 58.7
      - int2_loop
    * - iref loop phase margin (deg)
      - 62.9
@@ -118,8 +124,8 @@ same corner and sample; every other row is from transistors.
      - 639 / 598
      - headroom
    * - Tail margin of the CMFB pairs, int1 / int2 (mV)
-     - 421 / 421
-     - 184 / 185
+     - 420 / 420
+     - 184 / 184
      - 616 / 615
      - headroom
    * - Ladder cascode margin (mV) / string centre against VCM (mV)
@@ -138,9 +144,9 @@ same corner and sample; every other row is from transistors.
      - 0.59
      - node_tau
    * - Worst threshold error, no mismatch, real summer and ELD DAC on the node (mV, own limit ±5.7)
-     - -0.19
+     - +0.20
      - +1.26
-     - +1.08
+     - -1.08
      - threshold_error
    * - Lowest unit drain during a DAC update (mV, limit 300)
      - 407
@@ -158,7 +164,7 @@ same corner and sample; every other row is from transistors.
      - 
      - cmp_offset
    * - First op-amp offset sigma, 30 samples (mV)
-     - 0.77
+     - 0.66
      - 
      - 
      - ota_offset
@@ -183,9 +189,12 @@ same corner and sample; every other row is from transistors.
      -
      - flow
 
-The peak SNDR row holds in every one of the fifteen mismatch samples. The worst, slow sample 2,
-reads 58.91 dB, so the stretch row of 60 dB is missed in four samples. The stretch S of 1.2 is missed at
-every corner (1.03 at fast).
+At the RC extremes the model's worst peak SNDR of five samples is 57.48 dB at slow_hot (sample
+2; 62.70 dB without mismatch) and 59.14 dB at fast_cold (63.31 dB), and S is 1.107 and 1.010.
+The peak SNDR row holds in all 25 mismatch samples; the stretch row of 60 dB is missed in six
+of them (57.48 dB at worst), and the stretch S of 1.2 at every corner (1.01 at fast_cold). The
+stability, start-up, tail-margin and ladder rows also run at the RC extremes and hold there; the
+op-amps' CM phase margins are lowest at fast_cold (58.5 and 60.2 degrees).
 
 Curves
 ------
@@ -268,6 +277,14 @@ up to 2 % off and settles with its own 0.37 us time constant (a scratch run of t
 not in CI). A pulse of RST shorter than 2 us upsets the bias nodes (a 200 ns pulse left the DAC
 current 16 % low at its release), so a system that resets the modulator must hold RST for 2 us.
 
+The loop starts from supply ramps of 3 us to 1 ms. At fast (ff, 85 C, resistors and capacitors
+low) with 1.62, 1.80 and 1.98 V, ramps of 3, 10, 30 and 100 us and 1 ms, and at tt, slow,
+slow_hot, fast_cold and ss, -40 C, 1.62 V with resistors and capacitors low, a 100 us ramp, each
+with RST high until 2.025 us after the ramp and the clock stopped until 75 ns before, read a
+code error of -0.95 to 0.00 % of full scale at the +0.5 input, the mean of the 60 cycles from 5
+cycles after the release, with no decision error (``make recovery``, doc/recovery.rst, schematic with the
+extracted DAC array, circuit of 3655e5e). Ramps outside that span were not run.
+
 The dc testbenches ramp the supply over 100 us and release RST 2.025 us after the ramp's end.
 The other loop testbenches ramp it in 200 ns and release RST 2.025 us after its start. The clock
 starts 75 ns before the release (275 ns in the tone testbench), so RST falls halfway between
@@ -288,7 +305,11 @@ DAC into the summing node. The excess loop delay from CLK to the main DAC's curr
 7 ns over the corners.
 
 An input beyond the MSA (0.82 of full scale) saturates the quantizer, and the loop recovers
-once the input returns. A stopped clock leaves the DAC at its last code and the integrators run
+once the input returns. The largest overload run, 1 us at -1.5 or +1.5 of full scale from
+running at +0.5 and then +0.5 again, recovers at tt, slow, fast, slow_hot and fast_cold: the
+settled code error of the 30 cycles from 10 cycles after it is -0.41 to +0.40 % of full scale,
+with no decision error (``make recovery``, doc/recovery.rst, schematic with the extracted DAC
+array, circuit of 3655e5e). Larger overloads were not run. A stopped clock leaves the DAC at its last code and the integrators run
 to their rails; a reset starts the loop again from zero state.
 
 Output logic
@@ -572,13 +593,15 @@ Open items
 ----------
 
 Every row of the specification meets its limit at the corners and samples it names, and
-signoff/pending is empty. The crossings of the ranges (doc/crossings.rst, run on the circuit of
-this release) meet every row apart from the first op-amp's phase margin at ff, 85 C and 1.62 V
-(58.4 degrees), which the specification states at the slow corner only. At the RC extremes,
-which no sign-off corner reaches, the model's worst peak SNDR is 59.16 and 61.07 dB and its S
-1.10 and 1.01. The preamplifiers' delay is not in the excess loop delay row, and it puts the
-loop's delay at slow just over the S-figure box. The model's DAC step comes about 0.16 ns
-earlier than the transistors', and its integrators' delays are taken from their loops'
-crossovers rather than their closed-loop response (Design failures, Replay of the loop filter).
-CI takes 84 minutes, over its 60-minute aim.
+signoff/pending is empty. The peak SNDR row's worst sample, 57.48 dB at slow_hot, is 0.48 dB
+over its limit, and the model's sample figures move by about half a dB with microvolts in its
+inputs (Design failures, Cost of CI, fourth part). The crossings of the ranges
+(doc/crossings.rst, run on the circuit of b80d0eb, before the op-amps took CMREF) met every row
+apart from the first op-amp's phase margin at ff, 85 C and 1.62 V (58.4 degrees), which the
+specification states at the slow corner only; they were not run again on this circuit. The
+preamplifiers' delay is not in the excess loop delay row, and it puts the loop's delay at slow
+just over the S-figure box. The model's DAC step comes about 0.16 ns earlier than the
+transistors', and its integrators' delays are taken from their loops' crossovers rather than
+their closed-loop response (Design failures, Replay of the loop filter). CI took 67 minutes in
+the clean-clone run of 3655e5e, over its hour (Design failures, Cost of CI, fourth part).
 The model's ``|NTF(1)|`` reads 0.0201 at slow against the coefficient search's bound of 0.02.

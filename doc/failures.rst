@@ -198,6 +198,17 @@ Whole loop
   high now has the first integrator's outputs at 0.924 and 0.991 V, VCM at 0.980 V and CMREF at
   0.989 V (``.op`` of the harness with the supply at 1.98 V, schematic). The harness keeps the
   supply ramp.
+* **The overload row failed on a running loop.** In the clean-clone CI of 9099ebb,
+  ``overload_recovery`` read -1.43 % of full scale at fast after +1.5 of full scale, the plain
+  mean of 60 cycles from 10 cycles after the overload, with no decision error; -1.5 read within
+  the limit. One count of ones moves a 60-cycle mean by 0.24 % of full scale, and the
+  integrators' state ten cycles after the overload still differs from its long-run value by
+  more than the limit's worth of counts, so the plain window mean is not the loop's error. Fix:
+  the row reads the long-run code error that a 30-cycle window predicts, its mean corrected for
+  the integrators' change of state (``readout dc --settled``, the estimator of the offset and
+  convergence runs): +0.17 % and -0.01 % at fast for +1.5 and -1.5, no decision error
+  (``signoff sim``, schematic, circuit of 9099ebb). A dead loop's window (code 4 at +0.5, no
+  change of state) reads -34.7 % of full scale in ``tests/test_readout.py``.
 * **Listing the loop benches' file first did not start the dc runs first.** signoff starts
   the benches in the order of the rows that name them; a configuration file of the loop rows,
   listed before the locked limits, still left the tone and the offset samples first, and was
@@ -655,3 +666,35 @@ Cost of CI, third part
   A two-run start of the ELD deck (warming up at a 1 ns limit, then its 0.1 ns one) read the
   same delays within 0.3 ps at tt, slow and fast but saved only 15 % of its CPU, so it was not
   kept.
+
+Cost of CI, fourth part
+-----------------------
+
+* **The clean-clone CI of 9099ebb took 72 minutes, and that of 3655e5e 67.** The first failed
+  its overload row (section Whole loop); both are over the hour. The sign-off's rows took 68
+  and 62 minutes, their runs 528 and 493 minutes summed from the run folders. Two changes came
+  between them:
+
+  - Every block deck but the noise deck asks for KLU (KLU stops .noise). Run alone, the ELD,
+    DAC step and comparator offset decks took 18 to 20 % less CPU. At tt and in three mismatch
+    samples the decks printed the same figures as the CI run of 9099ebb, apart from the
+    bracketed thresholds (within 7 uV; the bracket closes at 40 uV) and the node time
+    constant's AC fit (0.03 %). From those thresholds alone the model's 8192-cycle tone at tt
+    read its measured-point SNDR 0.67 dB apart, though the worst of the box stayed at 62.81 dB,
+    and in CI the peak SNDR row's worst sample went from 57.91 dB (slow_hot, sample 3) to
+    57.48 dB (slow_hot, sample 2): the model's sample figures move by about half a dB with
+    microvolts in its inputs.
+  - The dc runs measure VCM and the summing node's common mode over their 200-cycle window, so
+    the power bench runs at tt alone, for the power row. A ``.meas`` line beside the dc deck's
+    ``.control`` block made ngspice run the whole 200-cycle simulation a second time after the
+    control block; the measures are now commands inside it, with the window's ends as
+    ``.csparam``.
+
+  Tried and not kept: ``noopiter`` in the thresholds deck (41 % more CPU for the same
+  thresholds within 10 uV), and a larger Newton iteration limit in the loop (the same
+  iterations and rejected steps). Not fixed: the dc runs (195 minutes) and the model's 30 runs
+  (123 minutes, 5 corners of the locked limits with 5 samples each) are 65 % of the rows, a loop
+  cycle costs 6.6 CPU seconds in device evaluation, and the overload and power-up runs start
+  only when the locked rows' runs have, at 54 minutes, and end the sign-off 8 minutes
+  later. A solver setting with fewer time points would need the convergence study run again on
+  today's circuit, which was not done.

@@ -24,42 +24,45 @@ Figures marked model come from the error model, with block parameters that its o
 simulated at the same corner and mismatch sample; all others are from transistors: the
 schematic of every block, with the main DAC's unit array as its extracted layout (capacitance
 only). They come from the `signoff run` of each configuration that `make test` makes, here the
-CI run (`.ci/run`) of a clean clone of commit 3e8260d on 2026-12-22, at tt (1.8 V, 27 C), slow
-(ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low). Only
-`SIGNOFF PASS` is signed off. That run ended in `SIGNOFF FAIL` for the modulator, whose one
-failed row, the replay, now stands in `signoff/pending`, and the drawn array's configuration did
-not run after it (its last run, in the CI of 70b2cde, passed).
+CI run (`.ci/run`) of a clean clone of commit 3655e5e on 2026-12-23, at tt (1.8 V, 27 C), slow
+(ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low), and for
+the model rows also at the RC extremes slow_hot (ss, 1.62 V, 85 C, high) and fast_cold (ff,
+1.98 V, -40 C, low). Only `SIGNOFF PASS` is signed off. That run ended in `SIGNOFF PASS` for
+the modulator and for the drawn array, and `signoff/pending` is empty.
 
 | Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
-| Peak SNDR, worst of five samples (no mismatch), model | >= 57 dB | 59.57 (63.24) | 58.91 (63.67) | 59.34 (62.97) | met |
-| S-figure at the measured GBW and delay, model | >= 1 | 1.131 | 1.101 | 1.026 | met |
-| Model against transistors, quantizer-input rms of the -6 dBFS tone | ±1.5 dB | +0.05 | | | met |
-| Replay of the transistors' codes, model against transistors (own row) | <= -18 dB | -14.40 | | | unmet (pending) |
-| DC code error at -0.5, 0, +0.5 of full scale | ±1 % FS | 0.43, 0.00, -0.57 | 0.43, 0.00, -0.57 | 0.57, 0.00, -0.71 | met |
+| Peak SNDR, worst of five samples (no mismatch), model | >= 57 dB | 60.32 (62.81) | 59.10 (63.11) | 60.23 (63.34) | met; 57.48 (62.70) at slow_hot, 59.14 (63.31) at fast_cold |
+| S-figure at the measured GBW and delay, model | >= 1 | 1.131 | 1.101 | 1.026 | met; 1.107 at slow_hot, 1.010 at fast_cold |
+| Model against transistors, quantizer-input rms of the -6 dBFS tone | ±1.5 dB | +0.11 | | | met |
+| Replay of the transistors' codes, model against transistors (own row) | <= -18 dB | -21.24 | | | met |
+| DC code error at -0.5, 0, +0.5 of full scale | ±1 % FS | 0.57, 0.00, -0.71 | 0.43, 0.00, -0.43 | 0.71, 0.00, -0.57 | met |
 | Decision errors in the dc runs | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
+| Code error, first 60 cycles at +0.5 after a 100 us supply ramp (own row) | ±1 % FS | -0.95 | -0.48 | -0.48 (-0.48 at 1.62 V) | met |
+| Settled code error at +0.5 after 1 us at -1.5 / +1.5 of full scale (own row) | ±1 % FS | | | -0.01 / +0.17 | met |
 | Longest end-code run, -6 dBFS tone | <= 2 cycles | 0 (no decision error) | | | met |
-| Input offset, 30 samples, mean ± 3 sigma | ±5 mV | -0.52 ± 3.18 mV (no decision error) | | | met |
-| Power | <= 5 mW | 2.24 mW | 1.44 mW | 3.24 mW | met |
+| Input offset, 30 samples, mean ± 3 sigma | ±5 mV | -0.41 ± 4.24 mV (no decision error) | | | met |
+| Power | <= 5 mW | 2.29 mW | | | met |
 | First op-amp GBW / PM at its load | >= 60 MHz / 60 deg | | 86.6 / 71.3 | | met at slow |
 | DAC unit sigma, 30 samples, extracted array | <= 0.25 % | 0.130 % | 0.157 % | 0.114 % | met |
 | Output logic: testbench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met |
 | Output logic, routed: setup / hold slack (ns) and violations | >= 0, 0 | slow Liberty 35.37 / 0.89, fast Liberty 39.34 / 0.28, 0 violations | | | met |
-| Worst threshold error, no mismatch (own row) | ±5.7 mV | -0.19 | +1.26 | +1.08 | met |
+| Worst threshold error, no mismatch (own row) | ±5.7 mV | +0.20 | +1.26 | -1.08 | met |
 | Ready after power-up (own row) | <= 2 us | 1.13 | 1.65 | 0.95 | met |
 | Excess loop delay (own row) | 2.5 to 7.5 ns | 4.27 | 7.11 | 3.12 | met |
 | Summing node time constant (own row) | <= 1 ns | 0.68 | 0.76 | 0.59 | met |
-| VCM against VDD/2 in the running loop (own row) | ±10 mV | -2.3 | 0.6 | -5.4 | met |
+| VCM against VDD/2 in the running loop, worst of three inputs (own row) | ±10 mV | -1.41 | 0.28 | -3.17 | met |
 | Ladder cascode margin / centre (own rows) | >= 100 mV / ±3 mV | 600 / -0.14 | 345 / -0.24 | 744 / -0.02 | met |
 | Comparator offset sigma at the node, 30 samples (own row) | <= 5.71 mV | 3.34 mV | | | met |
-| First op-amp offset sigma, 30 samples (own row) | <= 0.8 mV | 0.77 mV | | | met |
+| First op-amp offset sigma, 30 samples (own row) | <= 0.8 mV | 0.66 mV | | | met |
 
 Every other row of `signoff/dsm.toml` (stability of each loop, start-up, tail margins, node
-common mode, the DAC unit drain during updates) is met at all three corners, and each of the
+common mode, the DAC unit drain during updates) is met at every corner it names, and each of the
 four planted faults is caught (`int2_sink_undersized` by a tail margin, `delay_cap_oversized`
-by the S-figure, `code_by_priority_encoder` by the logic testbench, and `sref_line_on_unit7` in
-the drawn array's configuration); the datasheet lists them. Of the stretch rows, the peak SNDR
-of 60 dB is missed in four of the fifteen samples (58.91 dB at worst) and the S of 1.2 at every corner.
+by the S-figure at slow, `code_by_priority_encoder` by the logic testbench, and
+`sref_line_on_unit7` in the drawn array's configuration); their patches are in tests/faults. Of the
+stretch rows, the peak SNDR of 60 dB is missed in six of the 25 samples (57.48 dB at worst,
+slow_hot) and the S of 1.2 at every corner.
 
 The excess loop delay row measures from the CLK pin to the main DAC's current. The
 comparators' preamplifiers add about 0.41 ns (tt) to 0.50 ns (slow) of group delay ahead of the
@@ -92,35 +95,43 @@ reference within 0.1 % of full scale, so the loop benches run gear at the defaul
 seconds at that setting against 4.7 to 5.3 at chgtol 1e-15, and the 200-cycle dc runs 861 to
 987 CPU seconds in all.
 
-The CI run of 3e8260d on a clean clone, with nothing else on this 8-core machine, took
-3,524 s of wall time (59 minutes) and 409 CPU minutes (`/usr/bin/time` on `.ci/run`): 4 minutes
-of unit tests, 50 minutes for the modulator's rows and 4.4 minutes for its planted faults. The
-drawn array's configuration did not run, because the modulator's failed its replay row (it
-takes under a minute). `make signoff` runs one simulation a core. The table gives each bench's
-share of the modulator's rows, in minutes of wall time summed over its runs (each run had a core
-of its own, so this is close to its CPU time), read from the run folders of that CI run:
+The CI run of 3655e5e on a clean clone took 4,041 s of wall time (67 minutes, over the hour
+that CI is allowed) and 482 CPU minutes (`/usr/bin/time` on `.ci/run`): 62 minutes for the
+modulator's rows, 4.4 minutes for its planted faults and under a minute for the drawn array's
+configuration, with the unit tests (6 minutes) beside the sign-off. A recovery study ran on
+the same machine at the lowest priority, so it took about 1.5 % of a core a run while CI ran.
+`make signoff` runs one simulation a core. The table gives each bench's share of the
+modulator's rows, in minutes of wall time summed over its runs (each run had a core of its
+own, so this is close to its CPU time), read from the run folders of that CI run:
 
 | Bench | Runs | Clocked cycles a run | Minutes in all | Started, finished (minutes into the sign-off) |
 |---|---|---|---|---|
-| dc | 9 (three inputs at three corners) | 212.5 | 174 | 0, 35 |
-| tone (transistors, block decks and model) | 1 at tt | 140.5 | 17 | 19, 35 |
-| model (block decks, then 8192-cycle model runs) | 3 corners, and 5 mismatch samples at each | none | 66 | 19, 33 |
-| offset | 30 mismatch samples at tt | 26.5 | 96 | 30, 46 |
-| power | 3 | 30.5 | 10 | 43, 50 |
-| cmp_offset | 30 mismatch samples at tt | | 7 | 45, 46 |
-| threshold_error, eld, dac_step | 3 each | | 15 | 46, 50 |
-| every other bench | | | 8 | |
+| dc | 9 (three inputs at three corners), each after a 100 us supply ramp | 208.5 | 195 | 0, 41 |
+| tone (transistors, block decks and model) | 1 at tt | 140.5 | 18 | 20, 38 |
+| model (block decks, then 8192-cycle model runs) | 5 corners, and 5 mismatch samples at each | none | 123 | 22, 44 |
+| offset | 30 mismatch samples at tt | 22.5 | 91 | 40, 55 |
+| overload | 2 at fast | 73.5 | 16 | 54, 62 |
+| powerup_ramp | 1 (fast, 1.62 V) | 68.5 | 8 | 54, 62 |
+| power | 1 at tt | 26.5 | 4 | 53, 57 |
+| cmp_offset | 30 mismatch samples at tt | | 9 | 55, 58 |
+| threshold_error, eld, dac_step, powerup | 3 each | | 19 | 58, 62 |
+| every other bench | | | 11 | |
 
-The rows' wall time is set by their CPU: the runs add up to 396 minutes, about 50 minutes on
-eight cores. Eight loop runs side by side cost each about 1.3 times their CPU alone. The loop
-benches (dc, tone, offset, power) take 297 of the 396 minutes.
+The runs add up to 493 minutes, about 62 minutes on eight cores, so the rows' wall time is set by
+their CPU; the loop benches (dc, tone, offset, overload, powerup_ramp, power) take 332 of them.
+A loop cycle costs about 6.6 CPU seconds in this run (about 5.5 in the CI run of 3e8260d). A
+scratch dc run of 17 cycles at tt with ngspice's accounting (not in CI) took 4.1 Newton
+iterations a time point, with a fifth of its time points rejected by the truncation error and
+77 % of its CPU in loading the devices, so the cost lies in evaluating the loop's 863
+transistors rather than in the step limit; a larger iteration limit left every count the same. The overload and power-up rows start only after the locked rows' runs, so the
+last eight minutes hold those three loop runs beside the short block decks.
 
 `python3 -m ctdsm.devices CELLS` counts the devices that each block puts into a loop run, from a
-loop bench's cells file (here the dc run at tt of the CI run of 3e8260d):
+loop bench's cells file (here the dc run at tt of the CI run of 3655e5e):
 
 | Instance | Cell | Transistors | Resistors | Capacitors |
 |---|---|---|---|---|
-| xbias | bias | 11 | 6 | 2 |
+| xbias | bias | 11 | 14 | 4 |
 | xiref | iref | 31 | 17 | 1 |
 | xboost | dac_boost | 25 | 0 | 0 |
 | xint1 | int1 | 27 | 46 | 10 |
@@ -132,7 +143,7 @@ loop bench's cells file (here the dc run at tt of the CI run of 3e8260d):
 | xq | quantizer | 209 | 45 | 10 |
 | xrt | retime | 168 | 0 | 35 |
 | - | top-level wiring | 0 | 0 | 8 |
-| all | dsm | 863 | 185 | 200 |
+| all | dsm | 863 | 193 | 202 |
 
 The two DACs' switches and drivers hold 240 of the 863 transistors (dac_switch 113, eld_dac 127),
 the comparators 203 with their preamplifiers, and the retime 168. Of the extracted unit array's
@@ -208,13 +219,17 @@ The sign-off corners pair res_high_po high with -40 C and low with 85 C, but its
 rises with temperature, so the RC product's extremes lie elsewhere: +31 % at ss, 1.62 V, 85 C
 with resistors and capacitors high, and -26 % at ff, 1.98 V, -40 C with them low, against +23 %
 and -22 % at slow and fast (rc deck, schematic). `make crossings` runs the error model at both
-(doc/crossings.rst, section RC extremes). The worst peak SNDR of the run without mismatch and
-five samples is 59.16 dB at the high extreme and 61.07 dB at the low one, S is 1.10 and 1.01,
+(doc/crossings.rst, section RC extremes, circuit of b80d0eb). The worst peak SNDR of that
+run without mismatch and five samples is 59.16 dB at the high extreme and 61.07 dB at the low
+one, S is 1.10 and 1.01,
 and the MSA at the low extreme is 0.713, just over 1/sqrt(2). Each integrator's swing at that
 MSA is at most 52 % of its op-amp's output range at its load (the second integrator at the low
 extreme, 0.75 V against 1.44 V). A coefficient search over a box of RC within
 32 % finds c1 = 0.682, c2 = 0.799, g = 0.0204 and d = 0.411 with S = 1.251 and a guaranteed
 55.00 dB, 7.25 dB under today's set, and is recorded but not adopted. These are model figures.
+The two extremes are now sign-off corners (slow_hot and fast_cold) of the peak SNDR and
+S-figure rows and of every row that names no corner; in the CI run of 3655e5e the model reads
+57.48 and 59.14 dB at worst over five samples, and S 1.107 and 1.010.
 
 A small logic block (`rtl/dsm_digital.sv`) counts the ones of T into CODE[2:0] and flags an
 end code held for three cycles or more (OVL). Its testbench plays code records of the loop
