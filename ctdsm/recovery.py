@@ -68,11 +68,15 @@ def check(points, wanted):
             raise SystemExit(f"{point[0]} at {point[1]} printed no {', '.join(missing)}")
 
 
+def code_error(values):
+    """The overload bench's settled code error where the run prints it, as its row reads, else the
+    window's plain one."""
+    return values.get("settled_code_error_pct", values["code_error_pct"])
+
+
 def verdict(values):
-    """A run holds when its code error is within 1 % of full scale and it has no decision error.
-    The code error is the overload bench's settled one where the run prints it, as its row reads."""
-    error = values.get("settled_code_error_pct", values["code_error_pct"])
-    return abs(error) <= 1.0 and values["decision_errors"] == 0
+    """A run holds when its code error is within 1 % of full scale and it has no decision error."""
+    return abs(code_error(values)) <= 1.0 and values["decision_errors"] == 0
 
 
 def report(points, seconds, jobs, path):
@@ -101,8 +105,7 @@ def report(points, seconds, jobs, path):
     for (bench, corner, overload), values in points.items():
         event = f"overload {overload:+g}" if overload is not None else f"ramp {RAMPS_US[bench]:g}"
         ends = " / ".join(f"{values[name]:.3f}" for name in ("vcm_end_v", "x1_cm_v", "x2_cm_v") if name in values)
-        error = values.get("settled_code_error_pct", values["code_error_pct"])
-        lines += [f"   * - {corner}", f"     - {event}", f"     - {error:+.2f}",
+        lines += [f"   * - {corner}", f"     - {event}", f"     - {code_error(values):+.2f}",
                   f"     - {values['decision_errors']:.0f}", f"     - {ends or '-'}",
                   f"     - {'yes' if verdict(values) else 'no'}"]
     failed = [point for point, values in points.items() if not verdict(values)]

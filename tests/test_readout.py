@@ -172,10 +172,15 @@ def model_offset(loop, input_side, quantizer_side, cycles=100, settle=50):
     so the window's DAC charge is its codes' sum less tau times the change across the window."""
     v, y, states, _ = run(loop, cycles + settle + 1, dc=input_side,
                           offsets=[loop.b * input_side - quantizer_side] * 7)
-    span = slice(settle, settle + cycles)
-    x1 = states[:, 1]
-    x1_change = x1[settle + cycles] - x1[settle] - loop.c[0] * loop.tau * (v[settle + cycles - 1] - v[settle - 1])
-    return offset_of(np.mean(v[span]), 0.0, x1_change, np.mean(states[span, 3]), np.mean(y[span]) - loop.b * input_side,
+    return window_estimate(loop, v, y - loop.b * input_side, states, settle, cycles, 0.0)
+
+
+def window_estimate(loop, v, y, states, start, cycles, mean_u):
+    """offset_of over the window of cycles from start of a model run."""
+    span = slice(start, start + cycles)
+    x1_change = (states[start + cycles, 1] - states[start, 1]
+                 - loop.c[0] * loop.tau * (v[start + cycles - 1] - v[start - 1]))
+    return offset_of(np.mean(v[span]), mean_u, x1_change, np.mean(states[span, 3]), np.mean(y[span]),
                      loop.c[0], loop.g, loop.d, cycles)
 
 
@@ -243,21 +248,13 @@ def test_first_cycles_beyond_the_window_fail(tmp_path, capsys):
         dc_figures(tmp_path, capsys, "--first", "11")
 
 
-def settled_estimate(loop, v, y, states, start, cycles, u):
-    span = slice(start, start + cycles)
-    x1_change = (states[start + cycles, 1] - states[start, 1]
-                 - loop.c[0] * loop.tau * (v[start + cycles - 1] - v[start - 1]))
-    return offset_of(np.mean(v[span]), u, x1_change, np.mean(states[span, 3]), np.mean(y[span]),
-                     loop.c[0], loop.g, loop.d, cycles)
-
-
 def test_settled_code_error_at_half_scale_is_the_long_run_mean(chosen_loop):
     """30-cycle windows at +0.5 read the 4500-cycle mean within 0.15 % of full scale, where their
     plain means sit a code (0.48 %) either side of it."""
     v, y, states, _ = run(chosen_loop, 5000, dc=0.5)
     long_run = np.mean(v[500:5000]) - 0.5
     for start in (600, 1200, 2000, 3100):
-        assert settled_estimate(chosen_loop, v, y, states, start, 30, 0.5).total == pytest.approx(long_run, abs=1.5e-3)
+        assert window_estimate(chosen_loop, v, y, states, start, 30, 0.5).total == pytest.approx(long_run, abs=1.5e-3)
 
 
 def test_a_dead_loop_reads_its_whole_code_error():
