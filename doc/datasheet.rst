@@ -603,5 +603,6 @@ preamplifiers' delay is not in the excess loop delay row, and it puts the loop's
 just over the S-figure box. The model's DAC step comes about 0.16 ns earlier than the
 transistors', and its integrators' delays are taken from their loops' crossovers rather than
 their closed-loop response (Design failures, Replay of the loop filter). CI took 67 minutes in
-the clean-clone run of 3655e5e, over its hour (Design failures, Cost of CI, fourth part).
+the clean-clone run of 3655e5e, over its hour, and 53 minutes (389 CPU minutes) in that of
+04a8147, whose circuit and benches are the same (Design failures, Cost of CI, fourth part).
 The model's ``|NTF(1)|`` reads 0.0201 at slow against the coefficient search's bound of 0.02.

@@ -101,6 +101,11 @@ Quantizer
 DACs
 ----
 
+* **The DAC DC deck stops on the extracted unit array.** ``benches/dac_dc.sp`` reads each unit's
+  V_DS - V_DSAT through the schematic's device names (``@m.xarray.xmu1a...``), which the
+  extracted array's netlist does not have, so ngspice stops with "no such device" (``signoff
+  sim`` at tt on the circuit of 3655e5e). No row reads the deck and CI does not run it. Not
+  fixed: the unit margins would need the extracted devices' names or node voltages.
 * **Reference mirror gain error of about 2 %.** The diode's drain sat at 0.8 V against unit
   drains near 0.4 V. Fix: five resistor units of level shift above the diode.
 * **Unit sigma stuck at 0.133 %.** The kit models L up to 20 um only. Fix: two L = 12 devices
@@ -697,4 +702,6 @@ Cost of CI, fourth part
   cycle costs 6.6 CPU seconds in device evaluation, and the overload and power-up runs start
   only when the locked rows' runs have, at 54 minutes, and end the sign-off 8 minutes
   later. A solver setting with fewer time points would need the convergence study run again on
-  today's circuit, which was not done.
+  today's circuit, which was not done. The clean-clone CI of 04a8147, with the same circuit,
+  benches and figures, took 53 minutes and 389 CPU minutes, so the hour holds on some runs of
+  this machine and not on others.

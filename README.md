@@ -100,9 +100,12 @@ that CI is allowed) and 482 CPU minutes (`/usr/bin/time` on `.ci/run`): 62 minut
 modulator's rows, 4.4 minutes for its planted faults and under a minute for the drawn array's
 configuration, with the unit tests (6 minutes) beside the sign-off. A recovery study ran on
 the same machine at the lowest priority, so it took about 1.5 % of a core a run while CI ran.
-`make signoff` runs one simulation a core. The table gives each bench's share of the
-modulator's rows, in minutes of wall time summed over its runs (each run had a core of its
-own, so this is close to its CPU time), read from the run folders of that CI run:
+The clean-clone CI of 04a8147, with the same circuit and benches and the same figures, took
+3,180 s (53 minutes) and 389 CPU minutes with nothing beside it: the same work took 26 % longer
+in the one run than in the other. `make signoff` runs one simulation a core. The table gives
+each bench's share of the modulator's rows, in minutes of wall time summed over its runs (each
+run had a core of its own, so this is close to its CPU time), read from the run folders of the
+CI run of 3655e5e:
 
 | Bench | Runs | Clocked cycles a run | Minutes in all | Started, finished (minutes into the sign-off) |
 |---|---|---|---|---|
